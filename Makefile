@@ -1,0 +1,50 @@
+# KOHO-TICK build
+
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
+PYTHON   ?= python3
+CTRL_PORTS := VDD VSS EN BGOOD CMP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 \
+              RUN PA PB RA RB T0 T1 T2 B0 B1 B2 B3 B4 CLK RDY
+
+.PHONY: all rtl test check signoff osc clean
+
+all: rtl
+
+rtl: build/rtl/kt_ctrl.sp
+
+# synthesise the control logic into kit standard cells
+build/rtl/kt_ctrl.json: rtl/kt_ctrl.sv
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_liberty -lib $(LIBERTY); \
+	  read_slang $<; synth -top kt_ctrl -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  insbuf -buf sg13g2_buf_1 A X; opt_clean; autoname; \
+	  tee -o build/rtl/stat.txt stat; write_json $@; write_verilog -noattr build/rtl/kt_ctrl.v"
+
+# write it as SPICE on the kit's transistor-level cells
+build/rtl/kt_ctrl.sp: build/rtl/kt_ctrl.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(CELLS) --top kt_ctrl \
+	  --ports "$(CTRL_PORTS)" --output $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run signoff/koho_tick.toml
+
+osc: rtl
+	signoff sim signoff/koho_tick.toml osc --corner tt
+
+clean:
+	rm -rf build spec
+
+# the project's test command: unit tests, then every sign-off configuration
+check: rtl
+	$(PYTHON) -m pytest -q tests
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done

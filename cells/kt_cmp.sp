@@ -1,0 +1,77 @@
+* KOHO-TICK comparator
+.subckt kt_cmp VDD VSS INP INN VBP EN OUT
+
+* invert the enable
+XMENP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; logic drive only
+XMENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic drive only
+
+* switch and source the tail, six VBP units
+XMTS TAILEN ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; under 1 mV drop at 60 nA
+XMT1 TAIL VBP TAILEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; VBP unit, a 6u device carries 17% less
+XMT2 TAIL VBP TAILEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMT1
+XMT3 TAIL VBP TAILEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMT1
+XMT4 TAIL VBP TAILEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMT1
+XMT5 TAIL VBP TAILEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMT1
+XMT6 TAIL VBP TAILEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMT1
+
+* input pair
+* The pair sits in its own well tied to TAIL, which keeps TAIL near V_R + 0.3 V and
+* leaves room for the tail source at 1.08 V.
+XM1 FIRST INP TAIL TAIL sg13_lv_pmos w=0.5u l=1u ng=1 ; subthreshold at 30 nA, input 1.5 to 4 fF
+XM2 MIRROR INN TAIL TAIL sg13_lv_pmos w=0.5u l=1u ng=1 ; as XM1
+
+* mirror load
+XM3 MIRROR MIRROR VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ; small to keep FIRST near 3 fF
+XM4 FIRST MIRROR VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ; as XM3
+
+* clamp the first stage
+* XMCH and XMCL are pass devices between FIRST and MIRROR. They carry nothing when
+* the two nodes are equal, so they set no offset, and their current rises
+* exponentially once FIRST leaves MIRROR by more than about 50 mV. With one input at
+* ground FIRST stays within about 0.15 V above and 0.2 V below MIRROR, so it never
+* rails between decisions. XMCH (well at MIRROR) holds FIRST from above and XMCL
+* from below. Stronger clamps cost gain and slow the slow corner.
+XMCH MIRROR VSS FIRST MIRROR sg13_lv_pmos w=0.15u l=2u ng=1 ; weak, about 1 nA at 50 mV
+XMCL MIRROR CLAMP FIRST VSS sg13_lv_nmos w=0.15u l=1u ng=1 ; weak, about 1 nA at 50 mV
+
+* bias the lower clamp gate, a quarter VBP unit
+XMBS BIASEN ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; logic switch
+XMB1 BIAS1 VBP BIASEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; four units in series, about 2.5 nA
+XMB2 BIAS2 VBP BIAS1 VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMB1
+XMB3 BIAS3 VBP BIAS2 VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMB1
+XMB4 CLAMP VBP BIAS3 VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMB1
+XMB5 CLAMP CLAMP CLAMPMID VSS sg13_lv_nmos w=0.15u l=10u ng=1 ; two weak diodes put CLAMP a gate drop above MIRROR
+XMB6 CLAMPMID CLAMPMID VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ; as XMB5
+
+* second stage, four VBP units as load
+XMLS LOADEN ENB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; under 1 mV drop at 40 nA
+XML1 OUT VBP LOADEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; VBP unit
+XML2 OUT VBP LOADEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XML1
+XML3 OUT VBP LOADEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XML1
+XML4 OUT VBP LOADEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XML1
+XM7 OUT FIRST VSS VSS sg13_lv_nmos w=0.2u l=0.3u ng=1 ; 4/3 of XM3, 40 nA at balance
+
+* speed up the decision
+* The gate of XMFF couples OUT into MIRROR. An edge on OUT moves MIRROR the same
+* way, and XM4 then drives FIRST further along its edge. MIRROR is a diode node and
+* settles in a few ns, so there is no DC hysteresis. A larger device rings OUT.
+XMFF MIRROR OUT MIRROR MIRROR sg13_lv_pmos w=0.5u l=0.5u ng=1 ; about 1 fF, halves the delay
+
+* hold OUT low while disabled
+XMOFF OUT ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic pull-down
+
+* wiring
+Cw_first FIRST VSS 0.5f
+Cw_mirror MIRROR VSS 0.5f
+Cw_tail TAIL VSS 1f
+Cw_out OUT VSS 1f
+Cw_enb ENB VSS 0.5f
+Cw_clamp CLAMP VSS 0.3f
+Cw_clampmid CLAMPMID VSS 0.3f
+Cw_tailen TAILEN VSS 0.3f
+Cw_loaden LOADEN VSS 0.3f
+Cw_biasen BIASEN VSS 0.3f
+Cw_bias1 BIAS1 VSS 0.3f
+Cw_bias2 BIAS2 VSS 0.3f
+Cw_bias3 BIAS3 VSS 0.3f
+.ends kt_cmp

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Oscillator figures from an ngspice wrdata record"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+TARGET_KHZ = 32.768
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_record(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"no record {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+            if len(values) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, header has {len(header)}")
+            rows.append(values)
+    if len(rows) < 3 or not header:
+        raise MeasureError(f"{path}: too few rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice repeats the time of a breakpoint; keep the later sample
+    keep = np.append(np.diff(time) > 0, True)
+    data = data[keep]
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def column(record, name):
+    for key in (name.lower(), f"v({name.lower()})", f"i({name.lower()})"):
+        if key in record:
+            return record[key]
+    raise MeasureError(f"the record has no column {name}")
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def clock_edges(time, clock):
+    """Rising and falling edge times of a rail-to-rail clock."""
+    low, high = float(np.min(clock)), float(np.max(clock))
+    if high - low < 0.5:
+        raise MeasureError(f"the clock does not toggle (swing {high - low:.3f} V)")
+    level = 0.5 * (low + high)
+    return crossings(time, clock, level, True), crossings(time, clock, level, False)
+
+
+def periods(rises):
+    return np.diff(rises)
+
+
+def steady(record, clock="clk", skip=3, count=2, supply="vdd"):
+    """Frequency, duty, phase-A time and supply current over settled periods."""
+    time = column(record, "time")
+    rises, falls = clock_edges(time, column(record, clock))
+    if len(rises) < skip + count + 1:
+        raise MeasureError(f"{len(rises)} clock periods began, {skip + count + 1} rising edges are needed")
+    start, stop = rises[skip], rises[skip + count]
+    period = (stop - start) / count
+
+    highs = []
+    for index in range(skip, skip + count):
+        after = falls[(falls > rises[index]) & (falls < rises[index + 1])]
+        if len(after) != 1:
+            raise MeasureError(f"period {index} has {len(after)} falling edges")
+        highs.append(after[0] - rises[index])
+    high = float(np.mean(highs))
+
+    figures = {
+        "freq_khz": 1e-3 / period,
+        "period_us": period * 1e6,
+        "duty_pct": 100.0 * high / period,
+        "phase_us": (period - high) * 1e6,
+    }
+    if supply:
+        current = -column(record, supply)
+        window = (time >= start) & (time <= stop)
+        inside = np.concatenate(([start], time[window], [stop]))
+        values = np.interp(inside, time, current)
+        charge = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(inside)))
+        figures["idd_na"] = 1e9 * charge / (stop - start)
+        if figures["idd_na"] <= 0:
+            raise MeasureError(f"supply current {figures['idd_na']:.3f} nA is not positive")
+    return figures
+
+
+def settling(record, clock="clk", enable="en", tolerance=0.01, final_count=2, after=3):
+    """Periods of the final clock, counted from enable, until every later period is within tolerance."""
+    time = column(record, "time")
+    rises, _ = clock_edges(time, column(record, clock))
+    enable_wave = column(record, enable)
+    edges = crossings(time, enable_wave, 0.5 * (np.min(enable_wave) + np.max(enable_wave)), True)
+    if len(edges) != 1:
+        raise MeasureError(f"enable rises {len(edges)} times, once is needed")
+    spans = periods(rises)
+    if len(spans) < final_count + after:
+        raise MeasureError(f"only {len(spans)} clock periods in the record")
+    final = float(np.mean(spans[-final_count:]))
+    bad = np.nonzero(np.abs(spans / final - 1.0) > tolerance)[0]
+    first_good = int(bad[-1]) + 1 if len(bad) else 0
+    if len(spans) - first_good < after:
+        raise MeasureError(f"the period has not settled within the record ({len(spans)} periods)")
+    return {"periods": (rises[first_good] - edges[0]) / final, "final_period_us": final * 1e6}
+
+
+def supply_sensitivity(low, high, low_volts, high_volts):
+    """Relative frequency change per volt, in %/V, of two steady records."""
+    if high_volts <= low_volts:
+        raise MeasureError("the high supply must exceed the low one")
+    mean = 0.5 * (low + high)
+    return 100.0 * (high - low) / mean / (high_volts - low_volts)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["osc", "startup", "supply"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--skip", type=int, default=3)
+    parser.add_argument("--count", type=int, default=2)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.kind == "osc":
+            figures = steady(read_record(os.path.join(args.dir, "osc.dat")), skip=args.skip, count=args.count)
+        elif args.kind == "startup":
+            figures = settling(read_record(os.path.join(args.dir, "startup.dat")))
+        else:
+            low = steady(read_record(os.path.join(args.dir, "supply_low.dat")), skip=args.skip, count=args.count, supply=None)
+            high = steady(read_record(os.path.join(args.dir, "supply_high.dat")), skip=args.skip, count=args.count, supply=None)
+            figures = {"freq_low_khz": low["freq_khz"], "freq_high_khz": high["freq_khz"],
+                       "sens_pct_per_v": abs(supply_sensitivity(low["freq_khz"], high["freq_khz"], 1.08, 1.32))}
+    except MeasureError as error:
+        print(f"kt_measure: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

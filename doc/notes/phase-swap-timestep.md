@@ -1,0 +1,26 @@
+# Timestep too small at the phase swap
+
+## Symptom
+
+The full-oscillator transient stopped with "Timestep too small" at one of the first phase swaps, at tt. The node named was a high-impedance gate line (NG or IREF in kt_bias, or VBP in a reduced deck with a stand-in bias), or the R node. The time of the failure moved from run to run with the solver settings, between the first and the tenth swap.
+
+## What was tried
+
+Each row is one 150 to 330 us run of the oscillator or of a reduced deck (comparator, Schmitt trigger, switches and logic, with ideal R, C and bias currents).
+
+| change | result |
+|---|---|
+| trapezoidal instead of gear, reltol 1e-3 or 1e-4 | fails |
+| itl4 = 100, vntol 1e-5 or 1e-4, abstol 1e-10 or 1e-11, newtrunc, maxord 1 or 2 | fails |
+| ideal resistors in place of rppd and rhigh | fails, so the resistor model is not the cause |
+| comparator speed-up capacitor, clamps or enable switches removed | fails |
+| behavioural phase logic instead of kt_ctrl (edges of 5 ns or 50 ps) | runs |
+| kt_ctrl without its two flip-flops | runs in the reduced deck, fails later in the oscillator |
+| chgtol 1e-16 with a 20 ns step | runs, three of three 330 us oscillator runs |
+| chgtol 1e-16 with a 30, 50 or 200 ns step, or chgtol 1e-15 | fails |
+
+Every failure came while the Schmitt trigger output was part-way through its edge and the gates of kt_ctrl were about to switch. The accepted steps just before it were 5 to 20 ns long. The root cause inside the simulator was not found.
+
+## Fix
+
+The oscillator fixture sets chgtol = 1e-16 and the transients use a 20 ns step, so the step is already short when the decision starts. The flip-flops of kt_ctrl were replaced by set-reset latches of plain gates (see the note on the logic latches). The price is CPU time: one period costs about 21 s at tt instead of about 6 s.
