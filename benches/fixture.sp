@@ -1,28 +1,24 @@
 * oscillator fixture: supply, enable, trim pins and loads
-
-* Keep the charge tolerance tight and the step at 20 ns or less. With the
-* defaults a phase swap sometimes stops the run with "timestep too small".
-.option chgtol=1e-16
 .param ten=2u
 .param t6='floor(code/64)' t5='floor(code/32)-2*floor(code/64)' t4='floor(code/16)-2*floor(code/32)'
 .param t3='floor(code/8)-2*floor(code/16)' t2='floor(code/4)-2*floor(code/8)'
 .param t1='floor(code/2)-2*floor(code/4)' t0='code-2*floor(code/2)'
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 {vsup}
 Xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk rdy koho_tick
 
 * enable through a driver's resistance, 2 ns edge
-Ven en_src 0 pulse(0 {vdd} {ten} 2n 2n 1 2)
+Ven en_src 0 pulse(0 {vsup} {ten} 2n 2n 1 2)
 Ren en_src en 1k
 
 * static trim pins through 10 kOhm
-Vt6 s6 0 {vdd*t6}
-Vt5 s5 0 {vdd*t5}
-Vt4 s4 0 {vdd*t4}
-Vt3 s3 0 {vdd*t3}
-Vt2 s2 0 {vdd*t2}
-Vt1 s1 0 {vdd*t1}
-Vt0 s0 0 {vdd*t0}
+Vt6 s6 0 {vsup*t6}
+Vt5 s5 0 {vsup*t5}
+Vt4 s4 0 {vsup*t4}
+Vt3 s3 0 {vsup*t3}
+Vt2 s2 0 {vsup*t2}
+Vt1 s1 0 {vsup*t1}
+Vt0 s0 0 {vsup*t0}
 Rt6 s6 trim6 10k
 Rt5 s5 trim5 10k
 Rt4 s4 trim4 10k

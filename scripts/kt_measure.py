@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """Oscillator figures from an ngspice wrdata record"""
 
-import argparse
 import os
 import sys
 
 import numpy as np
-
-TARGET_KHZ = 32.768
 
 
 class MeasureError(Exception):
@@ -144,32 +141,3 @@ def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["osc", "startup", "supply"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--skip", type=int, default=3)
-    parser.add_argument("--count", type=int, default=2)
-    args = parser.parse_args(argv)
-
-    try:
-        if args.kind == "osc":
-            figures = steady(read_record(os.path.join(args.dir, "osc.dat")), skip=args.skip, count=args.count)
-        elif args.kind == "startup":
-            figures = settling(read_record(os.path.join(args.dir, "startup.dat")))
-        else:
-            low = steady(read_record(os.path.join(args.dir, "supply_low.dat")), skip=args.skip, count=args.count, supply=None)
-            high = steady(read_record(os.path.join(args.dir, "supply_high.dat")), skip=args.skip, count=args.count, supply=None)
-            figures = {"freq_low_khz": low["freq_khz"], "freq_high_khz": high["freq_khz"],
-                       "sens_pct_per_v": abs(supply_sensitivity(low["freq_khz"], high["freq_khz"], 1.08, 1.32))}
-    except MeasureError as error:
-        print(f"kt_measure: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

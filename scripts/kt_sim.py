@@ -9,14 +9,26 @@ import kt_measure
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
+# Solver settings tried in order. The transient sometimes stops with
+# "timestep too small" at a phase swap; a run that stops is repeated with a
+# shorter step and a tighter charge tolerance, and only a run that reaches
+# its end is measured.
+ATTEMPTS = (
+    {"step": "20n", "chgtol": "1e-16"},
+    {"step": "10n", "chgtol": "1e-16"},
+    {"step": "5n", "chgtol": "1e-17"},
+)
+STALL = re.compile(r"(?i)timestep too small")
+FAILURE = re.compile(r"(?im)^\s*error\b|fatal|aborted|no such vector|singular matrix")
+
 
 class SimulationError(Exception):
     pass
 
 
 def environment():
-    """Header, netlist and work folder that signoff hands to a command bench."""
-    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR"}
+    """Header, netlist, work folder and supply that signoff hands to a command bench."""
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR", "vdd": "SIGNOFF_VDD"}
     found = {key: os.environ.get(name) for key, name in names.items()}
     missing = [names[key] for key, value in found.items() if not value]
     if missing:
@@ -24,26 +36,30 @@ def environment():
     for key in ("header", "netlist"):
         if not os.path.exists(found[key]):
             raise SimulationError(f"{names[key]} names a missing file {found[key]}")
+    try:
+        found["vdd"] = float(found["vdd"])
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {found['vdd']!r}")
     return found
 
 
-def oscillator_deck(env, code, tag, stop_us, temp=None, vdd=None):
+def oscillator_deck(env, code, tag, stop_us, attempt, temp=None, vdd=None):
     """One oscillator transient at a trim code, recording CLK, EN and the supply current."""
+    supply = env["vdd"] if vdd is None else vdd
     lines = [f"KOHO-TICK oscillator, code {code}, {tag}", f'.include "{env["header"]}"']
     if temp is not None:
         lines.append(f".temp {temp:g}")
-    if vdd is not None:
-        lines.append(f".param vdd={vdd:g}")
     lines += [
+        f".option chgtol={attempt['chgtol']}",
         f'.include "{env["netlist"]}"',
-        f".param code={code:d}",
+        f".param code={code:d} vsup={supply:g}",
         f'.include "{ROOT}/cells/koho_tick.sp"',
         f'.include "{ROOT}/benches/fixture.sp"',
         "Btemp temp_probe 0 v=temper",
         "Rtemp temp_probe 0 1meg",
         ".control",
         "save v(clk) v(en) i(vdd) v(temp_probe)",
-        f"tran 20n {stop_us:g}u",
+        f"tran {attempt['step']} {stop_us:g}u",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {tag}.dat v(clk) i(vdd) v(en)",
@@ -56,7 +72,7 @@ def oscillator_deck(env, code, tag, stop_us, temp=None, vdd=None):
 
 
 def run_deck(folder, name, text):
-    """Run one ngspice deck in the folder; fail on any error it reports."""
+    """Run one ngspice deck in the folder; return its log, or raise on any failure."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
@@ -65,9 +81,15 @@ def run_deck(folder, name, text):
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         output = handle.read()
-    if status.returncode != 0 or re.search(r"(?im)^\s*error|fatal|aborted|timestep too small", output):
+    if STALL.search(output):
+        raise StallError(f"ngspice stalled on {deck}, see {log}")
+    if status.returncode != 0 or FAILURE.search(output):
         raise SimulationError(f"ngspice failed on {deck}, see {log}")
     return output
+
+
+class StallError(SimulationError):
+    pass
 
 
 def used_temperature(output):
@@ -78,10 +100,23 @@ def used_temperature(output):
     return float(match.group(1))
 
 
+def record(env, code, tag, stop_us, temp=None, vdd=None, attempts=ATTEMPTS):
+    """Run the oscillator, repeating a stalled run with the next solver setting."""
+    for number, attempt in enumerate(attempts, start=1):
+        name = f"{tag}_try{number}"
+        try:
+            output = run_deck(env["dir"], name, oscillator_deck(env, code, name, stop_us, attempt, temp, vdd))
+        except StallError as error:
+            print(f"kt_sim: {error}; repeating with a shorter step", flush=True)
+            continue
+        print(f"kt_sim: {tag} ran with step {attempt['step']} and chgtol {attempt['chgtol']}", flush=True)
+        return kt_measure.read_record(os.path.join(env["dir"], f"{name}.dat")), used_temperature(output)
+    raise SimulationError(f"{tag} stalled with every solver setting")
+
+
 def oscillate(env, code, tag, stop_us, skip=3, count=2, temp=None, vdd=None):
     """Steady figures of one oscillator run."""
-    output = run_deck(env["dir"], tag, oscillator_deck(env, code, tag, stop_us, temp, vdd))
-    record = kt_measure.read_record(os.path.join(env["dir"], f"{tag}.dat"))
-    figures = kt_measure.steady(record, skip=skip, count=count)
-    figures["temp_c"] = used_temperature(output)
+    data, used = record(env, code, tag, stop_us, temp, vdd)
+    figures = kt_measure.steady(data, skip=skip, count=count)
+    figures["temp_c"] = used
     return figures

@@ -57,7 +57,6 @@ def test_missing_and_garbled_records_fail(tmp_path):
     flat.write_text("time v(clk) i(vdd)\n0 0 -1e-7\n1e-6 0 -1e-7\n2e-6 0 -1e-7\n")
     with pytest.raises(km.MeasureError):
         km.steady(km.read_record(flat))
-    assert km.main(["osc", "--dir", str(tmp_path)]) == 1
 
 
 def test_too_few_periods_fail(tmp_path):

@@ -7,16 +7,26 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import kt_sim  # noqa: E402
+import osc_bench  # noqa: E402
+
+ENV = {"header": "/h.spice", "netlist": "/n.spice", "dir": "/tmp", "vdd": 1.2}
 
 
 def test_environment_must_name_existing_files(tmp_path, monkeypatch):
-    print("environment: unset or missing header and netlist fail")
+    print("environment: unset, missing or garbled entries fail")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(kt_sim.SimulationError):
         kt_sim.environment()
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.environment()
+    (tmp_path / "h.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "one volt")
     with pytest.raises(kt_sim.SimulationError):
         kt_sim.environment()
 
@@ -29,16 +39,61 @@ def test_temperature_is_read_from_the_log():
         kt_sim.used_temperature("temper = \n")
 
 
-def test_deck_places_the_temperature_after_the_header():
-    print("deck: own .temp follows the header, the code is set before the fixture")
-    env = {"header": "/h.spice", "netlist": "/n.spice", "dir": "/tmp"}
-    text = kt_sim.oscillator_deck(env, 77, "t", 100, temp=0)
+def test_deck_places_temperature_supply_and_code():
+    print("deck: own .temp follows the header, supply and code come before the fixture")
+    text = kt_sim.oscillator_deck(ENV, 77, "t", 100, kt_sim.ATTEMPTS[0], temp=0, vdd=1.08)
     lines = text.splitlines()
+    fixture = next(i for i, line in enumerate(lines) if "fixture.sp" in line)
     assert lines.index(".temp 0") > lines.index('.include "/h.spice"')
-    assert lines.index(".param code=77") < next(i for i, line in enumerate(lines) if "fixture.sp" in line)
+    assert lines.index(".param code=77 vsup=1.08") < fixture
+    assert f"tran {kt_sim.ATTEMPTS[0]['step']} 100u" in lines
+    default = kt_sim.oscillator_deck(ENV, 53, "t", 100, kt_sim.ATTEMPTS[0]).splitlines()
+    assert ".param code=53 vsup=1.2" in default
 
 
 def test_a_failing_run_raises(tmp_path):
     print("run: an ngspice error stops the bench")
     with pytest.raises(kt_sim.SimulationError):
         kt_sim.run_deck(str(tmp_path), "broken", "broken deck\nXbad a b nosuchcell\n.tran 1n 2n\n.end\n")
+
+
+def test_a_stalled_run_is_repeated_with_the_next_setting(monkeypatch, tmp_path):
+    print("record: a stall moves on to the next setting, other errors stop at once")
+    steps = []
+
+    def stall_once(folder, name, text):
+        steps.append(text)
+        if len(steps) == 1:
+            raise kt_sim.StallError("timestep too small")
+        (tmp_path / f"{name}.dat").write_text("time v(clk)\n0 0\n1e-6 1.2\n2e-6 0\n")
+        return "temper = 27\n"
+
+    monkeypatch.setattr(kt_sim, "run_deck", stall_once)
+    env = dict(ENV, dir=str(tmp_path))
+    _, used = kt_sim.record(env, 53, "t", 10)
+    assert used == 27.0
+    assert "tran 20n" in steps[0] and "tran 10n" in steps[1]
+
+    def always_stall(folder, name, text):
+        raise kt_sim.StallError("timestep too small")
+
+    monkeypatch.setattr(kt_sim, "run_deck", always_stall)
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.record(env, 53, "t", 10)
+
+    def broken(folder, name, text):
+        raise kt_sim.SimulationError("no such vector")
+
+    calls = []
+    monkeypatch.setattr(kt_sim, "run_deck", lambda *args: calls.append(1) or broken(*args))
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.record(env, 53, "t", 10)
+    assert len(calls) == 1
+
+
+def test_osc_bench_needs_a_known_kind_and_the_environment(monkeypatch):
+    print("osc_bench: an unknown kind or a missing environment fails")
+    assert osc_bench.main(["noise"]) == 2
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert osc_bench.main(["osc"]) == 1

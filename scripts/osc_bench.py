@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Full-oscillator command benches: steady run, supply sweep and start-up"""
+
+import sys
+
+import kt_measure
+import kt_sim
+
+NOMINAL_CODE = 53
+STEADY_US = 240
+STARTUP_US = 620
+SUPPLY_LOW = 1.08
+SUPPLY_HIGH = 1.32
+
+
+def steady(env):
+    figures = kt_sim.oscillate(env, NOMINAL_CODE, "osc", STEADY_US)
+    del figures["temp_c"]
+    return figures
+
+
+def supply(env):
+    low = kt_sim.oscillate(env, NOMINAL_CODE, "supply_low", STEADY_US, vdd=SUPPLY_LOW)
+    high = kt_sim.oscillate(env, NOMINAL_CODE, "supply_high", STEADY_US, vdd=SUPPLY_HIGH)
+    change = kt_measure.supply_sensitivity(low["freq_khz"], high["freq_khz"], SUPPLY_LOW, SUPPLY_HIGH)
+    return {"freq_low_khz": low["freq_khz"], "freq_high_khz": high["freq_khz"], "sens_pct_per_v": abs(change)}
+
+
+def startup(env):
+    data, _ = kt_sim.record(env, NOMINAL_CODE, "startup", STARTUP_US)
+    return kt_measure.settling(data)
+
+
+BENCHES = {"osc": steady, "mc": steady, "supply": supply, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: osc_bench.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](kt_sim.environment())
+    except (kt_sim.SimulationError, kt_measure.MeasureError) as error:
+        print(f"osc_bench: {error}", file=sys.stderr)
+        return 1
+    kt_measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
