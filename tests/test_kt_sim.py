@@ -97,3 +97,15 @@ def test_osc_bench_needs_a_known_kind_and_the_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert osc_bench.main(["osc"]) == 1
+
+
+def test_log_check_tells_stalls_from_errors_and_warnings():
+    print("log check: warnings pass, a stall and an error are told apart")
+    kt_sim.check_log("Warning: singular matrix:  check node x.rs42\ntemper = 0\n", 0, "deck")
+    with pytest.raises(kt_sim.StallError):
+        kt_sim.check_log("doAnalyses: TRAN:  Timestep too small; time = 3e-05\n", 1, "deck")
+    with pytest.raises(kt_sim.SimulationError) as caught:
+        kt_sim.check_log("Error: no such vector v(clk)\n", 0, "deck")
+    assert not isinstance(caught.value, kt_sim.StallError)
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.check_log("temper = 27\n", 1, "deck")

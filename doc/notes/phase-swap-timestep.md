@@ -23,4 +23,6 @@ Every failure came while the Schmitt trigger output was part-way through its edg
 
 ## Fix
 
-The oscillator fixture sets chgtol = 1e-16 and the transients use a 20 ns step, so the step is already short when the decision starts. The flip-flops of kt_ctrl were replaced by set-reset latches of plain gates (see the note on the logic latches). The price is CPU time: one period costs about 21 s at tt instead of about 6 s.
+The full-oscillator benches are command benches (scripts/osc_bench.py and scripts/trim_search.py). Each transient runs first with chgtol = 1e-16 and a 20 ns step, so the step is already short when a decision starts. A run that stops with "timestep too small" is repeated with a 10 ns step, then with a 5 ns step and chgtol = 1e-17, and only a run that reaches its end is measured. Any other ngspice error stops the bench at once. At ff_hot the first setting stalled at the first phase swap (36.8 us) and the 10 ns step ran through (`signoff sim signoff/koho_tick.toml osc --corner ff_hot`, 4.8 min of CPU).
+
+The flip-flops of kt_ctrl were replaced by set-reset latches of plain gates (see the note on the logic latches). The price is CPU time: one period costs about 18 s at tt instead of about 6 s, and more at a corner that needs a repeat.
