@@ -4,7 +4,7 @@
 .param t3='floor(code/8)-2*floor(code/16)' t2='floor(code/4)-2*floor(code/8)'
 .param t1='floor(code/2)-2*floor(code/4)' t0='code-2*floor(code/2)'
 
-Vdd vdd 0 {vsup}
+Vdd vdd 0 pwl(0 {vstart} {tramp} {vsup})
 Xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk rdy koho_tick
 
 * enable through a driver's resistance, 2 ns edge

@@ -15,7 +15,9 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 # its end is measured. The last setting adds 1 TOhm from every node to
 # ground, which lets the powered-down operating point converge where it
 # otherwise fails at ss and 0 C. By estimate it moves the period by 10 ppm
-# or less (0.25 pA against the 40 nA into each capacitor).
+# or less (0.25 pA against the 40 nA into each capacitor). Where even that
+# operating point fails, the very last setting skips it: the supply ramps
+# from 0 V in 1 us with EN low, and EN rises at 2 us as in every run.
 ATTEMPTS = (
     {"step": "20n", "chgtol": "1e-16", "method": "gear"},
     {"step": "10n", "chgtol": "1e-16", "method": "gear"},
@@ -23,6 +25,7 @@ ATTEMPTS = (
     {"step": "10n", "chgtol": "1e-16", "method": "trap"},
     {"step": "7n", "chgtol": "1e-16", "method": "gear"},
     {"step": "20n", "chgtol": "1e-16", "method": "gear", "rshunt": "1e12"},
+    {"step": "20n", "chgtol": "1e-16", "method": "gear", "rshunt": "1e12", "power_up": True},
 )
 STALL = re.compile(r"(?i)timestep too small")
 FAILURE = re.compile(r"(?im)^\s*error\b|fatal|aborted|no such vector")
@@ -60,13 +63,14 @@ def oscillator_deck(env, code, tag, stop_us, attempt, temp=None, vdd=None):
         + (f" rshunt={attempt['rshunt']}" if attempt.get("rshunt") else ""),
         f'.include "{env["netlist"]}"',
         f".param code={code:d} vsup={supply:g}",
+        f".param vstart={0 if attempt.get('power_up') else supply:g} tramp={'1u' if attempt.get('power_up') else '1n'}",
         f'.include "{ROOT}/cells/koho_tick.sp"',
         f'.include "{ROOT}/benches/fixture.sp"',
         "Btemp temp_probe 0 v=temper",
         "Rtemp temp_probe 0 1meg",
         ".control",
         "save v(clk) v(en) i(vdd) v(temp_probe)",
-        f"tran {attempt['step']} {stop_us:g}u",
+        f"tran {attempt['step']} {stop_us:g}u" + (" uic" if attempt.get("power_up") else ""),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {tag}.dat v(clk) i(vdd) v(en)",

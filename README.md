@@ -29,9 +29,37 @@ In phase A the comparator compares C1 (through S1) with the resistor (through S2
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), at the corners of the specification: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). The table is the one that `signoff run signoff/koho_tick.toml` wrote to spec/table.md in the run named below it. Rows that are not met or not built yet are listed in signoff/pending with their reason.
+Every figure below comes from the schematic (transistors with estimated wire loads), at the corners of the specification: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). Rows that are not met or not built yet are listed in signoff/pending with their reason.
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/koho_tick.toml` of 23 December 2026 (33 minutes on 8 cores, sources of commit 3c8eb97), copied from its spec/table.md and spec/values.csv. A row with one figure is judged at tt alone. In that run the supply bench stalled at ss_cold; its figure of 1.028 %/V comes from the later `signoff sim signoff/koho_tick.toml supply --corner ss_cold`, after the shunted repeat setting was added to scripts/kt_sim.py. The mismatch figures are sigma over mean. Signoff gave no mismatch_freq value because one sample stalled, so its 0.46% and the 11.9% of mismatch_phase were computed here from the 29 values that the other samples printed; the 0.46% frequency spread against 11.9% for a single phase shows the offset cancellation at work.
+
+| row | limit | unit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| freq_typ | at least 31.785, at most 33.751 | kHz | 33.07 | - | - | met on the schematic |
+| freq_window | at least 22.938, at most 42.598 | kHz | 33.07 | 27.06 | 41.18 | met on the schematic |
+| idd | at most 450 | nA | 260.4 | - | - | met on the schematic |
+| trim_reach | at most 0.5 | % | 0.08807 | 0.1042 | 0.2191 | met on the schematic |
+| trim_step | at most 0.6 | % | 0.5703 | 0.5735 | 0.6267 | missed on the schematic at ff_hot (pending) |
+| trim_span_up | at least 30 | % | 32.21 | 32.26 | 31.98 | met on the schematic |
+| trim_span_down | at least 30 | % | 31.7 | 31.72 | 31.57 | met on the schematic |
+| temp_drift | at most 1.5 | % | 0.04827 | 0.1789 | 0.3026 | met on the schematic |
+| temp_drift_stretch | at most 0.5 | % | 0.04827 | 0.1789 | 0.3026 | met on the schematic (stretch) |
+| supply_sens | at most 2 | %/V | 0.930 | 1.028 (see above) | 0.890 | met on the schematic at tt and ff_hot; ss_cold stalled in this run and was met in the later run named above |
+| delay | at most 300 | ns | 104.4 | 161.9 | 87.38 | met on the schematic |
+| startup | at most 20 |  | 0.9713 | 2.298 | 0.9423 | met on the schematic |
+| bias_start | at most 200 | us | 82.72 | 107.5 | 69.13 | met on the schematic |
+| bias_loop | at most -6 | dB | -10.11 | -10.05 | -10.04 | met on the schematic |
+| mismatch_freq | at most 0.01 (sigma/mean) |  | 0.0046 over 29 samples | - | - | no value: sample 6 of 30 stalls in ngspice (pending) |
+| mismatch_phase | no limit (sigma/mean) |  | 0.119 over 29 samples | - | - | printed beside mismatch_freq (stretch) |
+| model_period | at most 0.5 | % | - | - | - | not built yet (pending) |
+| logic_bench | at most 0 |  | - | - | - | not built yet (pending) |
+| logic_reset | at most 0 |  | - | - | - | not built yet (pending) |
+| flow_violations | at most 0 |  | - | - | - | not built yet (pending) |
+| flow_setup_slow | at least 0 | ns | - | - | - | not built yet (pending) |
+| flow_hold_slow | at least 0 | ns | - | - | - | not built yet (pending) |
+| flow_setup_fast | at least 0 | ns | - | - | - | not built yet (pending) |
+| flow_hold_fast | at least 0 | ns | - | - | - | not built yet (pending) |
+| mirror_ratio | no limit (sigma/mean) |  | 0.0030 over 30 samples | - | - | measured on the schematic (stretch) |
 
 ## Use
 
