@@ -31,20 +31,20 @@ In phase A the comparator compares C1 (through S1) with the resistor (through S2
 
 Every figure below comes from the schematic (transistors with estimated wire loads), at the corners of the specification: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). Rows that are not met or not built yet are listed in signoff/pending with their reason.
 
-The figures come from `signoff run signoff/koho_tick.toml` of 23 December 2026 (33 minutes on 8 cores, sources of commit 3c8eb97), copied from its spec/table.md and spec/values.csv. A row with one figure is judged at tt alone. In that run the supply bench stalled at ss_cold; its figure of 1.028 %/V comes from the later `signoff sim signoff/koho_tick.toml supply --corner ss_cold`, after the shunted repeat setting was added to scripts/kt_sim.py. The mismatch figures are sigma over mean. Signoff gave no mismatch_freq value because one sample stalled, so its 0.46% and the 11.9% of mismatch_phase were computed here from the 29 values that the other samples printed; the 0.46% frequency spread against 11.9% for a single phase shows the offset cancellation at work.
+The figures come from the `signoff run signoff/koho_tick.toml` that `.ci/run` made on a clean clone of commit 6396160 on 23 December 2026 (36 minutes on 8 cores), copied from its spec/table.md and spec/values.csv. A row with one figure is judged at tt alone. The mismatch figures are sigma over mean. Signoff gave no mismatch_freq value because one sample stalled, so its 0.46% and the 11.9% of mismatch_phase were computed here from the 29 values that the other samples printed. The 0.46% frequency spread against 11.9% for a single phase shows the offset cancellation at work.
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | freq_typ | at least 31.785, at most 33.751 | kHz | 33.07 | - | - | met on the schematic |
 | freq_window | at least 22.938, at most 42.598 | kHz | 33.07 | 27.06 | 41.18 | met on the schematic |
 | idd | at most 450 | nA | 260.4 | - | - | met on the schematic |
-| trim_reach | at most 0.5 | % | 0.08807 | 0.1042 | 0.2191 | met on the schematic |
+| trim_reach | at most 0.5 | % | 0.08683 | 0.1031 | 0.2192 | met on the schematic |
 | trim_step | at most 0.6 | % | 0.5703 | 0.5735 | 0.6267 | missed on the schematic at ff_hot (pending) |
 | trim_span_up | at least 30 | % | 32.21 | 32.26 | 31.98 | met on the schematic |
 | trim_span_down | at least 30 | % | 31.7 | 31.72 | 31.57 | met on the schematic |
-| temp_drift | at most 1.5 | % | 0.04827 | 0.1789 | 0.3026 | met on the schematic |
-| temp_drift_stretch | at most 0.5 | % | 0.04827 | 0.1789 | 0.3026 | met on the schematic (stretch) |
-| supply_sens | at most 2 | %/V | 0.930 | 1.028 (see above) | 0.890 | met on the schematic at tt and ff_hot; ss_cold stalled in this run and was met in the later run named above |
+| temp_drift | at most 1.5 | % | 0.04934 | 0.1776 | 0.3036 | met on the schematic |
+| temp_drift_stretch | at most 0.5 | % | 0.04934 | 0.1776 | 0.3036 | met on the schematic (stretch) |
+| supply_sens | at most 2 | %/V | 0.9229 | 1.029 | 0.89 | met on the schematic |
 | delay | at most 300 | ns | 104.4 | 161.9 | 87.38 | met on the schematic |
 | startup | at most 20 |  | 0.9713 | 2.298 | 0.9423 | met on the schematic |
 | bias_start | at most 200 | us | 82.72 | 107.5 | 69.13 | met on the schematic |
