@@ -12,7 +12,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 # Solver settings tried in order. The transient sometimes stops with
 # "timestep too small" at a phase swap; a run that stops is repeated with a
 # shorter step and a tighter charge tolerance, and only a run that reaches
-# its end is measured. The last setting adds 1 TOhm from every node to
+# its end is measured. The sixth setting adds 1 TOhm from every node to
 # ground, which lets the powered-down operating point converge where it
 # otherwise fails at ss and 0 C. By estimate it moves the period by 10 ppm
 # or less (0.25 pA against the 40 nA into each capacitor). Where even that
@@ -116,6 +116,16 @@ def used_temperature(output):
     return float(match.group(1))
 
 
+def describe(attempt):
+    """The solver setting in words, for the bench's log."""
+    words = f"{attempt['method']}, step {attempt['step']}, chgtol {attempt['chgtol']}"
+    if attempt.get("rshunt"):
+        words += f", rshunt {attempt['rshunt']}"
+    if attempt.get("power_up"):
+        words += ", supply ramp without an operating point"
+    return words
+
+
 def record(env, code, tag, stop_us, temp=None, vdd=None, attempts=ATTEMPTS):
     """Run the oscillator, repeating a stalled run with the next solver setting."""
     for number, attempt in enumerate(attempts, start=1):
@@ -123,10 +133,9 @@ def record(env, code, tag, stop_us, temp=None, vdd=None, attempts=ATTEMPTS):
         try:
             output = run_deck(env["dir"], name, oscillator_deck(env, code, name, stop_us, attempt, temp, vdd))
         except StallError as error:
-            print(f"kt_sim: {error}; repeating with a shorter step", flush=True)
+            print(f"kt_sim: {error} with {describe(attempt)}; trying the next setting", flush=True)
             continue
-        shunt = f", rshunt {attempt['rshunt']}" if attempt.get("rshunt") else ""
-        print(f"kt_sim: {tag} ran with {attempt['method']}, step {attempt['step']}, chgtol {attempt['chgtol']}{shunt}", flush=True)
+        print(f"kt_sim: {tag} ran with {describe(attempt)}", flush=True)
         return kt_measure.read_record(os.path.join(env["dir"], f"{name}.dat")), used_temperature(output)
     raise SimulationError(f"{tag} stalled with every solver setting")
 

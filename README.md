@@ -1,6 +1,6 @@
 # KOHO-TICK
 
-KOHO-TICK is a 32.768 kHz RC relaxation oscillator for the sleep timer of a wearable patch. It is built on IHP SG13G2 at 1.2 V from the kit's low-voltage devices, rppd and rhigh resistors and cap_cmim capacitors, and draws about 260 nA. One comparator watches a charging capacitor against the voltage that the same bias current develops across a resistor. Two capacitors take turns, and the comparator inputs swap at every phase, so the comparator offset lengthens one phase and shortens the next by the same time and cancels in the period. The same swap cancels the mismatch between the two charging mirrors to first order. The architecture follows Paidimarri et al., "A 120nW 18.5kHz RC oscillator with comparator offset cancellation for ±0.25% temperature stability" (ISSCC 2013, paper 10.7).
+KOHO-TICK is a 32.768 kHz RC relaxation oscillator for the sleep timer of a wearable patch. It is built on IHP SG13G2 at 1.2 V from the kit's low-voltage devices, rppd and rhigh resistors and cap_cmim capacitors, and draws about 260 nA (schematic, tt, in the run named under Results). One comparator watches a charging capacitor against the voltage that the same bias current develops across a resistor. Two capacitors take turns, and the comparator inputs swap at every phase, so the comparator offset lengthens one phase and shortens the next by the same time and cancels in the period. The same swap cancels the mismatch between the two charging mirrors to first order. The architecture follows Paidimarri et al., "A 120nW 18.5kHz RC oscillator with comparator offset cancellation for ±0.25% temperature stability" (ISSCC 2013, paper 10.7).
 
 ```
              VBP (PTAT)
