@@ -5,10 +5,12 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON   ?= python3
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN    := kt_cmp kt_schmitt kt_mirrors
 CTRL_PORTS := VDD VSS EN BGOOD CMP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 \
               RUN PA PB RA RB T0 T1 T2 B0 B1 B2 B3 B4 CLK RDY
 
-.PHONY: all rtl test check signoff osc clean
+.PHONY: all rtl layout pictures test check signoff osc clean
 
 all: rtl
 
@@ -28,6 +30,19 @@ build/rtl/kt_ctrl.json: rtl/kt_ctrl.sv
 build/rtl/kt_ctrl.sp: build/rtl/kt_ctrl.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELLS) --top kt_ctrl \
 	  --ports "$(CTRL_PORTS)" --output $@
+
+# draw the core cells from the kit's PCells
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd output=$@
+
+# write the layout pictures committed in doc/
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
+	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 test:
 	$(PYTHON) -m pytest -q tests
