@@ -9,15 +9,6 @@ XM5 N4 G N5 VDD sg13_lv_pmos w=0.5u l=10u ng=1 ; as XM2
 XM6 N5 G N6 VDD sg13_lv_pmos w=0.5u l=10u ng=1 ; as XM2
 XM7 N6 G N7 VDD sg13_lv_pmos w=0.5u l=10u ng=1 ; as XM2
 XM8 N7 G VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 ; as XM2
-
-* stack wiring
-Cw_n1 N1 VDD 0.3f
-Cw_n2 N2 VDD 0.3f
-Cw_n3 N3 VDD 0.3f
-Cw_n4 N4 VDD 0.3f
-Cw_n5 N5 VDD 0.3f
-Cw_n6 N6 VDD 0.3f
-Cw_n7 N7 VDD 0.3f
 .ends kt_mirrors_unit
 
 .subckt kt_mirrors VDD IREF IR IC1 IC2
@@ -42,7 +33,4 @@ XC2A IC2 IREF VDD kt_mirrors_unit
 XC2B IC2 IREF VDD kt_mirrors_unit
 XC2C IC2 IREF VDD kt_mirrors_unit
 XC2D IC2 IREF VDD kt_mirrors_unit
-
-* gate line wiring
-Cw_gate IREF VDD 20f
 .ends kt_mirrors
