@@ -17,12 +17,20 @@ XMT6 TAIL VBP TAILEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XMT1
 * input pair
 * The pair sits in its own well tied to TAIL, which keeps TAIL near V_R + 0.3 V and
 * leaves room for the tail source at 1.08 V.
-XM1 FIRST INP TAIL TAIL sg13_lv_pmos w=0.5u l=1u ng=1 ; subthreshold at 30 nA, input 1.5 to 4 fF
-XM2 MIRROR INN TAIL TAIL sg13_lv_pmos w=0.5u l=1u ng=1 ; as XM1
+* Each side is two units in a common-centroid row with dummies.
+XM1A FIRST INP TAIL TAIL sg13_lv_pmos w=0.25u l=1u ng=1 ; half of a 0.5u/1u side, subthreshold at 30 nA
+XM1B FIRST INP TAIL TAIL sg13_lv_pmos w=0.25u l=1u ng=1 ; as XM1A
+XM2A MIRROR INN TAIL TAIL sg13_lv_pmos w=0.25u l=1u ng=1 ; as XM1A
+XM2B MIRROR INN TAIL TAIL sg13_lv_pmos w=0.25u l=1u ng=1 ; as XM1A
 
 * mirror load
-XM3 MIRROR MIRROR VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ; small to keep FIRST near 3 fF
-XM4 FIRST MIRROR VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ; as XM3
+* Two minimum-width units per side, for the common-centroid row, so W/L is twice that of
+* the first cut. Units of 0.15u/0.6u would keep W/L but put four times the gate area on
+* MIRROR and FIRST, and were about 45 ns slower at tt.
+XM3A MIRROR MIRROR VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ; minimum width, short to keep FIRST small
+XM3B MIRROR MIRROR VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ; as XM3A
+XM4A FIRST MIRROR VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ; as XM3A
+XM4B FIRST MIRROR VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ; as XM3A
 
 * clamp the first stage
 * XMCH and XMCL are pass devices between FIRST and MIRROR. They carry nothing when
@@ -49,7 +57,8 @@ XML1 OUT VBP LOADEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; VBP unit
 XML2 OUT VBP LOADEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XML1
 XML3 OUT VBP LOADEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XML1
 XML4 OUT VBP LOADEN VDD sg13_lv_pmos w=1u l=10u ng=1 ; as XML1
-XM7 OUT FIRST VSS VSS sg13_lv_nmos w=0.2u l=0.3u ng=1 ; 4/3 of XM3, 40 nA at balance
+XM7A OUT FIRST VSS VSS sg13_lv_nmos w=0.2u l=0.3u ng=1 ; 4/3 of an XM3 unit, 20 nA at balance
+XM7B OUT FIRST VSS VSS sg13_lv_nmos w=0.2u l=0.3u ng=1 ; as XM7A
 
 * speed up the decision
 * The gate of XMFF couples OUT into MIRROR. An edge on OUT moves MIRROR the same
@@ -60,18 +69,4 @@ XMFF MIRROR OUT MIRROR MIRROR sg13_lv_pmos w=0.5u l=0.5u ng=1 ; about 1 fF, halv
 * hold OUT low while disabled
 XMOFF OUT ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic pull-down
 
-* wiring
-Cw_first FIRST VSS 0.5f
-Cw_mirror MIRROR VSS 0.5f
-Cw_tail TAIL VSS 1f
-Cw_out OUT VSS 1f
-Cw_enb ENB VSS 0.5f
-Cw_clamp CLAMP VSS 0.3f
-Cw_clampmid CLAMPMID VSS 0.3f
-Cw_tailen TAILEN VSS 0.3f
-Cw_loaden LOADEN VSS 0.3f
-Cw_biasen BIASEN VSS 0.3f
-Cw_bias1 BIAS1 VSS 0.3f
-Cw_bias2 BIAS2 VSS 0.3f
-Cw_bias3 BIAS3 VSS 0.3f
 .ends kt_cmp

@@ -11,8 +11,4 @@ XMN2 Y A NMID VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ; as XMP1
 XMP3 PMID Y VSS VDD sg13_lv_pmos w=0.15u l=8u ng=1 ; weak, about 40 mV hysteresis at tt
 XMN3 NMID Y VDD VSS sg13_lv_nmos w=0.15u l=8u ng=1 ; as XMP3
 
-* wiring
-Cw_pmid PMID VSS 0.3f
-Cw_nmid NMID VSS 0.3f
-Cw_y Y VSS 0.5f
 .ends kt_schmitt
