@@ -1,68 +1,51 @@
 * KOHO-TICK capacitor array
 .subckt kt_carray TOP VSS B0 B1 B2 B3 B4
 
-* An off bit leaves its bottom plate floating, so every leak and junction on
-* that plate loads the ramp. Each bit switch is a stack of short devices for
-* low off current, and its top device and plate wiring scale with the unit
-* count, so that the plate loss keeps the bits binary. Stack nodes are shared
-* diffusion and carry no wire load.
+* An off bit leaves its bottom plate floating. At ff and 70 C its switch stack
+* draws about 1 fF worth of charge from that plate in every ramp, whatever the
+* bit weight, so a carry that turns several bits off steps by more than one LSB.
+* The first unit of bits 2 to 4 is cut by that excess as measured at ff, 70 C,
+* so the carries step one LSB there and less at 27 C and below. Stack nodes are
+* shared diffusion and carry no wire load.
 
 * Base capacitor
-xbase1 TOP VSS cap_cmim w=21.63u l=21.63u ; 21.63u squares: whole node 2.16 pF at code 0
-xbase2 TOP VSS cap_cmim w=21.63u l=21.63u ; base
-xbase3 TOP VSS cap_cmim w=21.63u l=21.63u ; base
+xbase1 TOP VSS cap_cmim w=21.666u l=21.666u ; whole node 2.42 pF at code 53, 27 C
+xbase2 TOP VSS cap_cmim w=21.666u l=21.666u ; base
+xbase3 TOP VSS cap_cmim w=21.666u l=21.666u ; base
 
 * Bit 0, 1 unit
-xunit0_1 TOP bottom0 cap_cmim w=2.86u l=2.86u ; 2.86u square: 12.3 fF step after the floating-plate loss
+xunit0_1 TOP bottom0 cap_cmim w=2.86u l=2.86u ; 2.86u square: 12.3 fF LSB, u = 0.0057 of the node
 xswitch0_1 bottom0 B0 stack0_1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; W 0.15u per unit keeps the plate junction binary
-xswitch0_2 stack0_1 B0 stack0_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 12 in series for low off current at ff, 70 C
+xswitch0_2 stack0_1 B0 stack0_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 6 in series, a longer stack barely cuts the hot plate loss
 xswitch0_3 stack0_2 B0 stack0_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch0_4 stack0_3 B0 stack0_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch0_5 stack0_4 B0 stack0_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch0_6 stack0_5 B0 stack0_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch0_7 stack0_6 B0 stack0_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch0_8 stack0_7 B0 stack0_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch0_9 stack0_8 B0 stack0_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch0_10 stack0_9 B0 stack0_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch0_11 stack0_10 B0 stack0_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch0_12 stack0_11 B0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
+xswitch0_6 stack0_5 B0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 
 * Bit 1, 2 units
-xunit1_1 TOP bottom1 cap_cmim w=2.86u l=2.86u ; 2.86u square: 12.3 fF step after the floating-plate loss
+xunit1_1 TOP bottom1 cap_cmim w=2.86u l=2.86u ; 2.86u square: 12.3 fF LSB, u = 0.0057 of the node
 xunit1_2 TOP bottom1 cap_cmim w=2.86u l=2.86u ; unit
 xswitch1_1 bottom1 B1 stack1_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; W 0.15u per unit keeps the plate junction binary
-xswitch1_2 stack1_1 B1 stack1_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 12 in series for low off current at ff, 70 C
+xswitch1_2 stack1_1 B1 stack1_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 6 in series, a longer stack barely cuts the hot plate loss
 xswitch1_3 stack1_2 B1 stack1_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch1_4 stack1_3 B1 stack1_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch1_5 stack1_4 B1 stack1_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch1_6 stack1_5 B1 stack1_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch1_7 stack1_6 B1 stack1_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch1_8 stack1_7 B1 stack1_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch1_9 stack1_8 B1 stack1_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch1_10 stack1_9 B1 stack1_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch1_11 stack1_10 B1 stack1_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch1_12 stack1_11 B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
+xswitch1_6 stack1_5 B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 
 * Bit 2, 4 units
-xunit2_1 TOP bottom2 cap_cmim w=2.86u l=2.86u ; 2.86u square: 12.3 fF step after the floating-plate loss
+xunit2_1 TOP bottom2 cap_cmim w=2.761u l=2.761u ; 0.85 fF short for the hot carry over the bits below
 xunit2_2 TOP bottom2 cap_cmim w=2.86u l=2.86u ; unit
 xunit2_3 TOP bottom2 cap_cmim w=2.86u l=2.86u ; unit
 xunit2_4 TOP bottom2 cap_cmim w=2.86u l=2.86u ; unit
 xswitch2_1 bottom2 B2 stack2_1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; W 0.15u per unit keeps the plate junction binary
-xswitch2_2 stack2_1 B2 stack2_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 12 in series for low off current at ff, 70 C
+xswitch2_2 stack2_1 B2 stack2_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 6 in series, a longer stack barely cuts the hot plate loss
 xswitch2_3 stack2_2 B2 stack2_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch2_4 stack2_3 B2 stack2_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch2_5 stack2_4 B2 stack2_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch2_6 stack2_5 B2 stack2_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch2_7 stack2_6 B2 stack2_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch2_8 stack2_7 B2 stack2_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch2_9 stack2_8 B2 stack2_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch2_10 stack2_9 B2 stack2_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch2_11 stack2_10 B2 stack2_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch2_12 stack2_11 B2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
+xswitch2_6 stack2_5 B2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 
 * Bit 3, 8 units
-xunit3_1 TOP bottom3 cap_cmim w=2.86u l=2.86u ; 2.86u square: 12.3 fF step after the floating-plate loss
+xunit3_1 TOP bottom3 cap_cmim w=2.545u l=2.545u ; 2.60 fF short for the hot carry over the bits below
 xunit3_2 TOP bottom3 cap_cmim w=2.86u l=2.86u ; unit
 xunit3_3 TOP bottom3 cap_cmim w=2.86u l=2.86u ; unit
 xunit3_4 TOP bottom3 cap_cmim w=2.86u l=2.86u ; unit
@@ -71,20 +54,14 @@ xunit3_6 TOP bottom3 cap_cmim w=2.86u l=2.86u ; unit
 xunit3_7 TOP bottom3 cap_cmim w=2.86u l=2.86u ; unit
 xunit3_8 TOP bottom3 cap_cmim w=2.86u l=2.86u ; unit
 xswitch3_1 bottom3 B3 stack3_1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ; W 0.15u per unit keeps the plate junction binary
-xswitch3_2 stack3_1 B3 stack3_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 12 in series for low off current at ff, 70 C
+xswitch3_2 stack3_1 B3 stack3_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 6 in series, a longer stack barely cuts the hot plate loss
 xswitch3_3 stack3_2 B3 stack3_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch3_4 stack3_3 B3 stack3_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch3_5 stack3_4 B3 stack3_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch3_6 stack3_5 B3 stack3_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch3_7 stack3_6 B3 stack3_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch3_8 stack3_7 B3 stack3_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch3_9 stack3_8 B3 stack3_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch3_10 stack3_9 B3 stack3_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch3_11 stack3_10 B3 stack3_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch3_12 stack3_11 B3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
+xswitch3_6 stack3_5 B3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 
 * Bit 4, 16 units
-xunit4_1 TOP bottom4 cap_cmim w=2.86u l=2.86u ; 2.86u square: 12.3 fF step after the floating-plate loss
+xunit4_1 TOP bottom4 cap_cmim w=2.045u l=2.045u ; 6.13 fF short for the hot carry over the bits below
 xunit4_2 TOP bottom4 cap_cmim w=2.86u l=2.86u ; unit
 xunit4_3 TOP bottom4 cap_cmim w=2.86u l=2.86u ; unit
 xunit4_4 TOP bottom4 cap_cmim w=2.86u l=2.86u ; unit
@@ -101,17 +78,11 @@ xunit4_14 TOP bottom4 cap_cmim w=2.86u l=2.86u ; unit
 xunit4_15 TOP bottom4 cap_cmim w=2.86u l=2.86u ; unit
 xunit4_16 TOP bottom4 cap_cmim w=2.86u l=2.86u ; unit
 xswitch4_1 bottom4 B4 stack4_1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ; W 0.15u per unit keeps the plate junction binary
-xswitch4_2 stack4_1 B4 stack4_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 12 in series for low off current at ff, 70 C
+xswitch4_2 stack4_1 B4 stack4_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 6 in series, a longer stack barely cuts the hot plate loss
 xswitch4_3 stack4_2 B4 stack4_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch4_4 stack4_3 B4 stack4_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 xswitch4_5 stack4_4 B4 stack4_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch4_6 stack4_5 B4 stack4_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch4_7 stack4_6 B4 stack4_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch4_8 stack4_7 B4 stack4_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch4_9 stack4_8 B4 stack4_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch4_10 stack4_9 B4 stack4_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch4_11 stack4_10 B4 stack4_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
-xswitch4_12 stack4_11 B4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
+xswitch4_6 stack4_5 B4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; stack
 
 * Wire loads, plate straps in proportion to the unit count
 Cw_top TOP VSS 15f
