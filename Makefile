@@ -10,7 +10,7 @@ DRAWN    := kt_cmp kt_schmitt kt_mirrors
 CTRL_PORTS := VDD VSS EN BGOOD CMP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 \
               RUN PA PB RA RB T0 T1 T2 B0 B1 B2 B3 B4 CLK RDY
 
-.PHONY: all rtl layout pictures test check signoff osc clean
+.PHONY: all rtl layout pictures test check signoff osc crossings clean
 
 all: rtl
 
@@ -47,17 +47,21 @@ doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/koho_tick.toml
 
-osc: rtl
+osc: rtl layout
 	signoff sim signoff/koho_tick.toml osc --corner tt
+
+# run the block benches at the crossings of the ranges, outside CI
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build spec
 
 # the project's test command: unit tests, then every sign-off configuration
-check: rtl
+check: rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "make: signoff run $$config"; \

@@ -11,14 +11,14 @@ Xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk rdy koho_tick
 Ven en_src 0 pulse(0 {vsup} {ten} 2n 2n 1 2)
 Ren en_src en 1k
 
-* static trim pins through 10 kOhm
-Vt6 s6 0 {vsup*t6}
-Vt5 s5 0 {vsup*t5}
-Vt4 s4 0 {vsup*t4}
-Vt3 s3 0 {vsup*t3}
-Vt2 s2 0 {vsup*t2}
-Vt1 s1 0 {vsup*t1}
-Vt0 s0 0 {vsup*t0}
+* static trim pins through 10 kOhm, driven from the same ramped supply
+Vt6 s6 0 pwl(0 {vstart*t6} {tramp} {vsup*t6})
+Vt5 s5 0 pwl(0 {vstart*t5} {tramp} {vsup*t5})
+Vt4 s4 0 pwl(0 {vstart*t4} {tramp} {vsup*t4})
+Vt3 s3 0 pwl(0 {vstart*t3} {tramp} {vsup*t3})
+Vt2 s2 0 pwl(0 {vstart*t2} {tramp} {vsup*t2})
+Vt1 s1 0 pwl(0 {vstart*t1} {tramp} {vsup*t1})
+Vt0 s0 0 pwl(0 {vstart*t0} {tramp} {vsup*t0})
 Rt6 s6 trim6 10k
 Rt5 s5 trim5 10k
 Rt4 s4 trim4 10k

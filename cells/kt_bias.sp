@@ -16,69 +16,13 @@ XMN2H VBP NG NS VSS sg13_lv_nmos w=1u l=10u ng=1 ; as XMN2A
 
 * degenerate XMN2 with 6.82 MOhm
 XRH NS RS1 VSS rhigh w=0.5u l=148u b=0 ; 0.48 MOhm, 7% of the string, nulls its first-order TC
-XRP1 RS1 RS2 VSS rppd w=0.5u l=198u b=0 ; 100.7 kOhm segment, 63 in series
-XRP2 RS2 RS3 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP3 RS3 RS4 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP4 RS4 RS5 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP5 RS5 RS6 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP6 RS6 RS7 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP7 RS7 RS8 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP8 RS8 RS9 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP9 RS9 RS10 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP10 RS10 RS11 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP11 RS11 RS12 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP12 RS12 RS13 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP13 RS13 RS14 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP14 RS14 RS15 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP15 RS15 RS16 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP16 RS16 RS17 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP17 RS17 RS18 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP18 RS18 RS19 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP19 RS19 RS20 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP20 RS20 RS21 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP21 RS21 RS22 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP22 RS22 RS23 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP23 RS23 RS24 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP24 RS24 RS25 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP25 RS25 RS26 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP26 RS26 RS27 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP27 RS27 RS28 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP28 RS28 RS29 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP29 RS29 RS30 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP30 RS30 RS31 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP31 RS31 RS32 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP32 RS32 RS33 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP33 RS33 RS34 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP34 RS34 RS35 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP35 RS35 RS36 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP36 RS36 RS37 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP37 RS37 RS38 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP38 RS38 RS39 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP39 RS39 RS40 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP40 RS40 RS41 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP41 RS41 RS42 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP42 RS42 RS43 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP43 RS43 RS44 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP44 RS44 RS45 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP45 RS45 RS46 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP46 RS46 RS47 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP47 RS47 RS48 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP48 RS48 RS49 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP49 RS49 RS50 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP50 RS50 RS51 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP51 RS51 RS52 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP52 RS52 RS53 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP53 RS53 RS54 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP54 RS54 RS55 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP55 RS55 RS56 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP56 RS56 RS57 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP57 RS57 RS58 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP58 RS58 RS59 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP59 RS59 RS60 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP60 RS60 RS61 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP61 RS61 RS62 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP62 RS62 RS63 VSS rppd w=0.5u l=198u b=0 ; as XRP1
-XRP63 RS63 RB VSS rppd w=0.5u l=198u b=0 ; as XRP1
+XRP1 RS1 RS2 VSS rppd w=0.5u l=197.596u b=8 ; 0.905 MOhm, nine 198u segments and eight bends, l trimmed so the string keeps 6.82 MOhm
+XRP2 RS2 RS3 VSS rppd w=0.5u l=197.596u b=8 ; as XRP1
+XRP3 RS3 RS4 VSS rppd w=0.5u l=197.596u b=8 ; as XRP1
+XRP4 RS4 RS5 VSS rppd w=0.5u l=197.596u b=8 ; as XRP1
+XRP5 RS5 RS6 VSS rppd w=0.5u l=197.596u b=8 ; as XRP1
+XRP6 RS6 RS7 VSS rppd w=0.5u l=197.596u b=8 ; as XRP1
+XRP7 RS7 RB VSS rppd w=0.5u l=197.596u b=8 ; as XRP1
 
 * power down
 XENB ENB EN VDD VSS sg13g2_inv_1
@@ -190,60 +134,4 @@ Cw_rs4 RS4 VSS 0.3f
 Cw_rs5 RS5 VSS 0.3f
 Cw_rs6 RS6 VSS 0.3f
 Cw_rs7 RS7 VSS 0.3f
-Cw_rs8 RS8 VSS 0.3f
-Cw_rs9 RS9 VSS 0.3f
-Cw_rs10 RS10 VSS 0.3f
-Cw_rs11 RS11 VSS 0.3f
-Cw_rs12 RS12 VSS 0.3f
-Cw_rs13 RS13 VSS 0.3f
-Cw_rs14 RS14 VSS 0.3f
-Cw_rs15 RS15 VSS 0.3f
-Cw_rs16 RS16 VSS 0.3f
-Cw_rs17 RS17 VSS 0.3f
-Cw_rs18 RS18 VSS 0.3f
-Cw_rs19 RS19 VSS 0.3f
-Cw_rs20 RS20 VSS 0.3f
-Cw_rs21 RS21 VSS 0.3f
-Cw_rs22 RS22 VSS 0.3f
-Cw_rs23 RS23 VSS 0.3f
-Cw_rs24 RS24 VSS 0.3f
-Cw_rs25 RS25 VSS 0.3f
-Cw_rs26 RS26 VSS 0.3f
-Cw_rs27 RS27 VSS 0.3f
-Cw_rs28 RS28 VSS 0.3f
-Cw_rs29 RS29 VSS 0.3f
-Cw_rs30 RS30 VSS 0.3f
-Cw_rs31 RS31 VSS 0.3f
-Cw_rs32 RS32 VSS 0.3f
-Cw_rs33 RS33 VSS 0.3f
-Cw_rs34 RS34 VSS 0.3f
-Cw_rs35 RS35 VSS 0.3f
-Cw_rs36 RS36 VSS 0.3f
-Cw_rs37 RS37 VSS 0.3f
-Cw_rs38 RS38 VSS 0.3f
-Cw_rs39 RS39 VSS 0.3f
-Cw_rs40 RS40 VSS 0.3f
-Cw_rs41 RS41 VSS 0.3f
-Cw_rs42 RS42 VSS 0.3f
-Cw_rs43 RS43 VSS 0.3f
-Cw_rs44 RS44 VSS 0.3f
-Cw_rs45 RS45 VSS 0.3f
-Cw_rs46 RS46 VSS 0.3f
-Cw_rs47 RS47 VSS 0.3f
-Cw_rs48 RS48 VSS 0.3f
-Cw_rs49 RS49 VSS 0.3f
-Cw_rs50 RS50 VSS 0.3f
-Cw_rs51 RS51 VSS 0.3f
-Cw_rs52 RS52 VSS 0.3f
-Cw_rs53 RS53 VSS 0.3f
-Cw_rs54 RS54 VSS 0.3f
-Cw_rs55 RS55 VSS 0.3f
-Cw_rs56 RS56 VSS 0.3f
-Cw_rs57 RS57 VSS 0.3f
-Cw_rs58 RS58 VSS 0.3f
-Cw_rs59 RS59 VSS 0.3f
-Cw_rs60 RS60 VSS 0.3f
-Cw_rs61 RS61 VSS 0.3f
-Cw_rs62 RS62 VSS 0.3f
-Cw_rs63 RS63 VSS 0.3f
 .ends kt_bias

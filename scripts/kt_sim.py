@@ -9,29 +9,30 @@ import kt_measure
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
-# Solver settings tried in order. The transient sometimes stops with
-# "timestep too small" at a phase swap; a run that stops is repeated with a
-# shorter step and a tighter charge tolerance, and only a run that reaches
-# its end is measured. The sixth setting adds 1 TOhm from every node to
-# ground, which lets the powered-down operating point converge where it
-# otherwise fails at ss and 0 C. By estimate it moves the period by 10 ppm
-# or less (0.25 pA against the 40 nA into each capacitor). Where even that
-# operating point fails, the very last setting skips it: the supply ramps
-# from 0 V in 1 us with EN low, and EN rises at 2 us as in every run.
-ATTEMPTS = (
+# Solver settings, tried in order. A short step keeps the first Newton
+# iterate of each phase swap close to the solution: the PSP models have no
+# iteration limiting, and an iterate that overflows stops the run for good
+# (see the note on the phase-swap timestep). The 20 ns step runs about 92%
+# of the cases at two thirds of the cost of the 10 ns step, which ran every
+# case measured, so a run that stalls at 20 ns is repeated once at 10 ns.
+SETTINGS = (
     {"step": "20n", "chgtol": "1e-16", "method": "gear"},
     {"step": "10n", "chgtol": "1e-16", "method": "gear"},
-    {"step": "5n", "chgtol": "1e-17", "method": "gear"},
-    {"step": "10n", "chgtol": "1e-16", "method": "trap"},
-    {"step": "7n", "chgtol": "1e-16", "method": "gear"},
-    {"step": "20n", "chgtol": "1e-16", "method": "gear", "rshunt": "1e12"},
-    {"step": "20n", "chgtol": "1e-16", "method": "gear", "rshunt": "1e12", "power_up": True},
 )
+
+# The supply ramps from 0 V, where the operating point is trivial, with EN
+# low; EN rises at 2 us as in the fixture.
+SUPPLY_RAMP = "1u"
+
 STALL = re.compile(r"(?i)timestep too small")
 FAILURE = re.compile(r"(?im)^\s*error\b|fatal|aborted|no such vector")
 
 
 class SimulationError(Exception):
+    pass
+
+
+class StallError(SimulationError):
     pass
 
 
@@ -52,30 +53,49 @@ def environment():
     return found
 
 
-def oscillator_deck(env, code, tag, stop_us, attempt, temp=None, vdd=None):
-    """One oscillator transient at a trim code, recording CLK, EN and the supply current."""
+def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None):
+    """One oscillator transient at a trim code, stopped at a count of CLK rising edges."""
     supply = env["vdd"] if vdd is None else vdd
+    # Stop past the edge's middle, so the last edge is whole for the measurement.
+    high, low = 0.8 * supply, 0.2 * supply
     lines = [f"KOHO-TICK oscillator, code {code}, {tag}", f'.include "{env["header"]}"']
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += [
-        f".option chgtol={attempt['chgtol']} method={attempt['method']}"
-        + (f" rshunt={attempt['rshunt']}" if attempt.get("rshunt") else ""),
+        f".option chgtol={setting['chgtol']} method={setting['method']}",
         f'.include "{env["netlist"]}"',
         f".param code={code:d} vsup={supply:g}",
-        f".param vstart={0 if attempt.get('power_up') else supply:g} tramp={'1u' if attempt.get('power_up') else '1n'}",
+        f".param vstart=0 tramp={SUPPLY_RAMP}",
         f'.include "{ROOT}/cells/koho_tick.sp"',
         f'.include "{ROOT}/benches/fixture.sp"',
         "Btemp temp_probe 0 v=temper",
         "Rtemp temp_probe 0 1meg",
         ".control",
         "save v(clk) v(en) i(vdd) v(temp_probe)",
-        f"tran {attempt['step']} {stop_us:g}u" + (" uic" if attempt.get("power_up") else ""),
+        # stop at each rising edge of CLK, then at the fall after it
+        f"stop when v(clk) > {high:g}",
+        f"tran {setting['step']} {stop_us:g}u",
+        "let rises = 1",
+        f"while rises < {rises:d}",
+        "  let now = time[length(time) - 1]",
+        f"  if now > {stop_us * 0.999e-6:g}",
+        "    break",
+        "  end",
+        "  delete all",
+        f"  stop when v(clk) < {low:g}",
+        "  resume",
+        "  delete all",
+        f"  stop when v(clk) > {high:g}",
+        "  resume",
+        "  let rises = rises + 1",
+        "end",
+        "delete all",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {tag}.dat v(clk) i(vdd) v(en)",
         "let used = v(temp_probe)[0]",
         'echo "temper = $&used"',
+        "rusage time",
         ".endc",
         ".end",
     ]
@@ -104,10 +124,6 @@ def check_log(output, returncode, where):
         raise SimulationError(f"ngspice failed on {where}")
 
 
-class StallError(SimulationError):
-    pass
-
-
 def used_temperature(output):
     """The temperature that ngspice reports for the run."""
     match = re.search(r"(?im)^\s*temper\s*=\s*([-+0-9.eE]+)", output)
@@ -116,33 +132,38 @@ def used_temperature(output):
     return float(match.group(1))
 
 
-def describe(attempt):
+def describe(setting):
     """The solver setting in words, for the bench's log."""
-    words = f"{attempt['method']}, step {attempt['step']}, chgtol {attempt['chgtol']}"
-    if attempt.get("rshunt"):
-        words += f", rshunt {attempt['rshunt']}"
-    if attempt.get("power_up"):
-        words += ", supply ramp without an operating point"
-    return words
+    return f"{setting['method']}, step {setting['step']}, chgtol {setting['chgtol']}"
 
 
-def record(env, code, tag, stop_us, temp=None, vdd=None, attempts=ATTEMPTS):
-    """Run the oscillator, repeating a stalled run with the next solver setting."""
-    for number, attempt in enumerate(attempts, start=1):
+def step_ns(setting):
+    """The largest step of a setting, in ns."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)n", setting["step"])
+    if not match:
+        raise SimulationError(f"step {setting['step']!r} is not given in ns")
+    return float(match.group(1))
+
+
+def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTINGS):
+    """Run the oscillator, repeating a stalled run with the next setting; any other failure stops at once."""
+    for number, setting in enumerate(settings, start=1):
         name = f"{tag}_try{number}"
         try:
-            output = run_deck(env["dir"], name, oscillator_deck(env, code, name, stop_us, attempt, temp, vdd))
+            output = run_deck(env["dir"], name, oscillator_deck(env, code, name, stop_us, rises, setting, temp, vdd))
         except StallError as error:
-            print(f"kt_sim: {error} with {describe(attempt)}; trying the next setting", flush=True)
+            print(f"kt_sim: {error} with {describe(setting)}", flush=True)
             continue
-        print(f"kt_sim: {tag} ran with {describe(attempt)}", flush=True)
-        return kt_measure.read_record(os.path.join(env["dir"], f"{name}.dat")), used_temperature(output)
+        print(f"kt_sim: {tag} ran with {describe(setting)}", flush=True)
+        data = kt_measure.read_record(os.path.join(env["dir"], f"{name}.dat"))
+        return data, used_temperature(output), step_ns(setting)
     raise SimulationError(f"{tag} stalled with every solver setting")
 
 
 def oscillate(env, code, tag, stop_us, skip=3, count=2, temp=None, vdd=None):
-    """Steady figures of one oscillator run."""
-    data, used = record(env, code, tag, stop_us, temp, vdd)
+    """Steady figures of one oscillator run, stopped once the measured periods are in."""
+    data, used, step = record(env, code, tag, stop_us, skip + count + 1, temp, vdd)
     figures = kt_measure.steady(data, skip=skip, count=count)
     figures["temp_c"] = used
+    figures["step_ns"] = step
     return figures

@@ -1,34 +1,51 @@
 #!/usr/bin/env python3
 """Full-oscillator command benches: steady run, supply sweep and start-up"""
 
+import os
 import sys
 
 import kt_measure
 import kt_sim
 
 NOMINAL_CODE = 53
-STEADY_US = 240
-STARTUP_US = 620
+STEADY_US = 400
+STARTUP_US = 800
+STARTUP_RISES = 14
 SUPPLY_LOW = 1.08
 SUPPLY_HIGH = 1.32
 
 
+def trim_code():
+    """Trim code of the run: the nominal one, or the code that a crossing run sets."""
+    text = os.environ.get("SIGNOFF_CODE", str(NOMINAL_CODE))
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise kt_sim.SimulationError(f"SIGNOFF_CODE is not a number: {text!r}")
+    if not 0 <= code <= 127 or code != float(text):
+        raise kt_sim.SimulationError(f"SIGNOFF_CODE is no trim code: {text!r}")
+    return code
+
+
 def steady(env):
-    figures = kt_sim.oscillate(env, NOMINAL_CODE, "osc", STEADY_US)
+    figures = kt_sim.oscillate(env, trim_code(), "osc", STEADY_US)
     del figures["temp_c"]
     return figures
 
 
 def supply(env):
-    low = kt_sim.oscillate(env, NOMINAL_CODE, "supply_low", STEADY_US, vdd=SUPPLY_LOW)
-    high = kt_sim.oscillate(env, NOMINAL_CODE, "supply_high", STEADY_US, vdd=SUPPLY_HIGH)
+    low = kt_sim.oscillate(env, trim_code(), "supply_low", STEADY_US, vdd=SUPPLY_LOW)
+    high = kt_sim.oscillate(env, trim_code(), "supply_high", STEADY_US, vdd=SUPPLY_HIGH)
     change = kt_measure.supply_sensitivity(low["freq_khz"], high["freq_khz"], SUPPLY_LOW, SUPPLY_HIGH)
-    return {"freq_low_khz": low["freq_khz"], "freq_high_khz": high["freq_khz"], "sens_pct_per_v": abs(change)}
+    return {"freq_low_khz": low["freq_khz"], "freq_high_khz": high["freq_khz"], "sens_pct_per_v": abs(change),
+            "step_ns": max(low["step_ns"], high["step_ns"])}
 
 
 def startup(env):
-    data, _ = kt_sim.record(env, NOMINAL_CODE, "startup", STARTUP_US)
-    return kt_measure.settling(data)
+    data, _, step = kt_sim.record(env, trim_code(), "startup", STARTUP_US, STARTUP_RISES)
+    figures = kt_measure.settling(data)
+    figures["step_ns"] = step
+    return figures
 
 
 BENCHES = {"osc": steady, "mc": steady, "supply": supply, "startup": startup}

@@ -9,17 +9,23 @@ import kt_sim
 
 TARGET_KHZ = 32.768
 NOMINAL_CODE = 53
-FINE_LSB = 0.0057
-COARSE_RATIO = (1 + FINE_LSB / 2) * (1 + 31 * FINE_LSB)
-MAX_RUNS = 6
+MAX_RUNS = 4
 DRIFT_TEMPS = (0.0, 70.0)
-STOP_US = 240
+STOP_US = 400
+
+# Trim laws of the arrays at tt: the coarse ratios of the three resistor
+# segments and the node capacitance per fine LSB relative to fine code 0.
+COARSE_RATIOS = (1.1740, 1.1743, 1.1746)
+FINE_LSB = (2.540 / 2.167 - 1) / 31
 
 
 def rc_law(code):
-    """Relative period of a trim code by the design's R and C laws."""
+    """Relative period of a trim code by the R and C laws."""
     coarse, fine = divmod(code, 32)
-    return COARSE_RATIO ** coarse * (1 + FINE_LSB * fine)
+    resistance = 1.0
+    for ratio in COARSE_RATIOS[:coarse]:
+        resistance *= ratio
+    return resistance * (1 + FINE_LSB * fine)
 
 
 def predict(code, freq_khz, target=TARGET_KHZ):
@@ -32,23 +38,23 @@ def error_pct(freq_khz, target=TARGET_KHZ):
 
 
 def search(measure, start=NOMINAL_CODE, max_runs=MAX_RUNS, target=TARGET_KHZ):
-    """Measure the predicted code and walk one code at a time until the target is bracketed."""
+    """Predict from the laws and the last run, then bracket the target with a neighbour."""
     seen = {start: measure(start)}
-    code = predict(start, seen[start], target)
-    while len(seen) < max_runs:
-        if code not in seen:
-            seen[code] = measure(code)
-        # Frequency falls as the code rises, so a fast code steps up.
-        step = 1 if seen[code] > target else -1
-        neighbour = code + step
-        if not 0 <= neighbour <= 127:
+    latest = start
+
+    # predict from the latest run, leaving one run for the neighbour
+    while len(seen) < max_runs - 1:
+        code = predict(latest, seen[latest], target)
+        if code in seen:
             break
-        if neighbour in seen:
-            break
+        seen[code] = measure(code)
+        latest = code
+
+    # Frequency falls as the code rises, so a fast best code is bracketed from above.
+    best = min(seen, key=lambda other: error_pct(seen[other], target))
+    neighbour = best + (1 if seen[best] > target else -1)
+    if len(seen) < max_runs and 0 <= neighbour <= 127 and neighbour not in seen:
         seen[neighbour] = measure(neighbour)
-        if (seen[neighbour] > target) != (seen[code] > target):
-            break
-        code = neighbour
     best = min(seen, key=lambda other: error_pct(seen[other], target))
     return best, seen
 
@@ -64,10 +70,12 @@ def main():
     try:
         env = kt_sim.environment()
         runs = []
+        steps = []
 
         def measure(code):
             figures = kt_sim.oscillate(env, code, f"code{code}", STOP_US)
             runs.append(code)
+            steps.append(figures["step_ns"])
             print(f"trim_search: code {code} at {figures['temp_c']:g} C gives {figures['freq_khz']:.4f} kHz", flush=True)
             return figures["freq_khz"]
 
@@ -80,6 +88,7 @@ def main():
                 raise kt_sim.SimulationError(f"the run reported {figures['temp_c']} C, not {temp} C")
             print(f"trim_search: code {code} at {figures['temp_c']:g} C gives {figures['freq_khz']:.4f} kHz", flush=True)
             hot_cold.append(figures["freq_khz"])
+            steps.append(figures["step_ns"])
     except (kt_sim.SimulationError, kt_measure.MeasureError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1
@@ -91,7 +100,8 @@ def main():
         "freq_0c_khz": hot_cold[0],
         "freq_70c_khz": hot_cold[1],
         "drift_pct": drift_pct(reference, hot_cold),
-        "runs": len(runs) + len(DRIFT_TEMPS),
+        "search_runs": len(runs),
+        "step_ns": max(steps),
     })
     return 0
 

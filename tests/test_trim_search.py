@@ -32,7 +32,7 @@ def test_search_lands_within_half_percent(scale):
     measure, calls = plant(scale)
     code, seen = ts.search(measure)
     assert ts.error_pct(seen[code]) < 0.35
-    assert len(calls) <= ts.MAX_RUNS
+    assert len(calls) <= 4
 
 
 def test_search_direction_is_not_swapped():

@@ -2,31 +2,61 @@
 
 ## Symptom
 
-The full-oscillator transient stopped with "Timestep too small" at one of the first phase swaps, at tt. The node named was a high-impedance gate line (NG or IREF in kt_bias, or VBP in a reduced deck with a stand-in bias), or the R node. The time of the failure moved from run to run with the solver settings, between the first and the tenth swap.
+Full-oscillator transients stopped with "Timestep too small" at a phase swap, with a timestep of about 1e-19 s. The node that ngspice named (NG or IREF in kt_bias, C1, EN) changed from run to run and had nothing to do with the stop. Some mismatch samples also failed in the operating point of the powered-down circuit.
+
+The first cut got through most runs with a ladder of up to seven solver settings, a 1 TΩ shunt on every node and, as a last resort, a start without an operating point. Two cases stayed open: mismatch sample 6 stopped with every setting, and one period cost about 18 s of CPU at tt.
+
+## Cases measured before this work
+
+These cases were run on the first-cut decks at ff_hot, code 53, with a 100 ns step and the header's options (gear, reltol 1e-4). The reduced decks used ideal parts for diagnosis only.
+
+| case | result |
+|---|---|
+| whole oscillator, 200 ns step | stops at 24.75 us; with the first repeat setting at 158 us; mismatch sample 6 stops with every setting |
+| `.option cshunt=1e-15` | stops at 234 us, with about 16 Newton iterations per point instead of 3 |
+| gmin 1e-10, tighter abstol or vntol | stops |
+| kt_bias, kt_mirrors, kt_rarray and kt_carray ideal, kt_ctrl's two loops broken | stops as the comparator output starts to slew |
+| the same with an ideal comparator, an inverter for kt_schmitt, no XMFF or clamps, buffers for the delay cells | stops |
+| the same with every switch of S1 to S6 a single device | runs 240 us |
+| whole oscillator with every switch stack, bit-switch stack and mirror unit as one device | tt and ff_hot run 240 us in 28 to 32 s of analysis; ss_cold stops at 171 us in kt_bias |
+| a lone 6-device stack switched by ideal 1 ns edges | runs |
+
+## Cause
+
+The smallest deck that still stops is the comparator, the Schmitt trigger and kt_ctrl at transistor level with S1 to S6 as stacks, an ideal 40 nA into each capacitor and an ideal R (ff_hot, 100 ns step, stops at 32.3 us). A copy of the kit's PSP model, compiled with OpenVAF and with a print of the terminal voltages whenever a node left the range of ±2.5 V or a current or charge was not finite, showed what happens in it. This copy was a diagnostic outside the project and was never used for a figure.
+
+1. At every phase swap the first Newton iterate of the step lands far away. The Schmitt trigger reaches its fold within one 100 ns step, its Jacobian is nearly singular there, and the first iterate put its output at 172 V and its NMID node at 104 V. The same happens at the RUN and clock-enable latches of kt_ctrl, and with an inverter in place of the Schmitt trigger. Decks that ran to the end had these iterates at every swap as well.
+2. The PSP model has no iteration limiting, and ngspice applies none to OSDI devices (its node damping works only in the operating point). The iterates grow within a few iterations until the gate-current and junction exponentials overflow (Igcs of 1e100 A at the tail devices, node voltages of 1e6 V), and the solution becomes NaN.
+3. After a failed step, ngspice shrinks the step by 8 and starts again, but an OSDI device is evaluated at the last Newton iterate (CKTrhsOld) and not at a prediction from the accepted points. Once that iterate is NaN, every later attempt starts from NaN, so the step shrinks to 1e-19 s and the run stops. The debug print showed NaN at the terminals from the first evaluation of each retry at 1.6 ns, 0.2 ns and every smaller step.
+
+Whether a swap ends in an overflow is close to chance. More nodes with little capacitance and little conductance, such as the idle internal nodes of an open switch stack, reach larger voltages in the wild iterates (79 V on a node of S1 in the first diverged iterate) and make an overflow more likely. That is why collapsing the stacks helped without curing the stop. The powered-down operating point failed the same way: a Newton iterate overflowed, and the final gmin step could not recover.
 
 ## What was tried
 
-Each row is one 150 to 330 us run of the oscillator or of a reduced deck (comparator, Schmitt trigger, switches and logic, with ideal R, C and bias currents).
+Each row of the first table is one reduced deck (ideal R, C and currents, real comparator, Schmitt trigger, switches and logic) over 240 us at ff_hot, code 53, unless the row says otherwise.
 
-| change | result |
+| attempt | result |
 |---|---|
-| trapezoidal instead of gear, reltol 1e-3 or 1e-4 | fails |
-| itl4 = 100, vntol 1e-5 or 1e-4, abstol 1e-10 or 1e-11, newtrunc, maxord 1 or 2 | fails |
-| ideal resistors in place of rppd and rhigh | fails, so the resistor model is not the cause |
-| comparator speed-up capacitor, clamps or enable switches removed | fails |
-| behavioural phase logic instead of kt_ctrl (edges of 5 ns or 50 ps) | runs |
-| kt_ctrl without its two flip-flops | runs in the reduced deck, fails later in the oscillator |
-| chgtol 1e-16 with a 20 ns step | runs, three of three 330 us oscillator runs |
-| chgtol 1e-16 with a 30, 50 or 200 ns step, or chgtol 1e-15 | fails |
+| S1 to S4 single devices, S5 and S6 stacks of 3 | stops at 32.3 us |
+| S1 to S4 stacks of 6, S5 and S6 single devices | stops at 32.4 us |
+| S1 to S4 stacks of 2 or 3, S5 and S6 single or of 2 | runs |
+| 1 fF on every stack node | stops at 123 us |
+| 20 kOhm in series with every stack gate | stops at 32.3 us |
+| KLU, pivrel 0.1, trapezoidal integration | stops |
+| reltol 1e-3, abstol 1e-15, vntol 1e-9, maxord 1, itl4 3 to 200, gmin 1e-15 | stops, between 63 and 214 us |
+| induced gate noise of the model switched off (a diagnostic copy of the model card) | stops at the same time, so the noise node is not involved |
+| newtrunc | no effect (this ngspice has no predictor, so the option is ignored) |
+| chgtol 1e-16 to 1e-22 with a 100 to 500 ns step, at tt, ss_cold and ff_hot | stops in 10 of 12 decks |
+| a behavioural capacitor or converter bridges on the comparator output, to force short steps before the swap | stops: the divergence starts as the output leaves the rail, before any threshold |
 
-Every failure came while the Schmitt trigger output was part-way through its edge and the gates of kt_ctrl were about to switch. The accepted steps just before it were 5 to 20 ns long. The root cause inside the simulator was not found.
+The three attempts on the whole oscillator were these.
+
+1. Shorter stacks where leakage allows. S1 to S4 went from 6 to 3 devices (37 pA off at ff_hot and 0.4 V, against 17 pA), the bit switches from 12 to 6, and the resistor strings of kt_rarray and kt_bias became a few bent devices. The netlist went from 2809 to 1803 equations, but the stop stayed: with a 20 ns step and chgtol 1e-16, 3 of 37 runs still stopped (mismatch samples 8, 24 and 27), and 2 failed in the operating point (samples 5 and 17).
+2. A start from a powered-down supply. The supply now ramps from 0 V in 1 us with EN low, so the operating point is taken at 0 V, where it is trivial. This removed every operating-point failure, including samples 5 and 17, without the 1 TΩ shunt. A nodeset on VBP alone cured sample 5 but not sample 17.
+3. A shorter step. With the ramped start and chgtol 1e-16, a 20 ns step still stopped in 3 of 37 runs (samples 8, 24 and 27), a 40 ns step stopped at tt and ff_hot, and a 10 ns step ran all 37: tt, ss_cold and ff_hot at code 53, codes 0 and 127 at ss_cold and ff_hot, and the 30 mismatch samples at tt, each over 240 us.
 
 ## Fix
 
-The full-oscillator benches are command benches (scripts/osc_bench.py and scripts/trim_search.py). Each transient runs first with chgtol = 1e-16 and a 20 ns step, so the step is already short when a decision starts. A run that stops with "timestep too small" is repeated with a 10 ns step, then with a 5 ns step and chgtol = 1e-17, then with trapezoidal integration and with a 7 ns step, and only a run that reaches its end is measured. Any other ngspice error stops the bench at once. At ff_hot the first setting stalled at the first phase swap (36.8 us) and the 10 ns step ran through (`signoff sim signoff/koho_tick.toml osc --corner ff_hot`, 4.8 min of CPU).
+Every oscillator run starts from the supply ramp and runs with gear, chgtol 1e-16 and a 20 ns largest step. A run that stalls is repeated once with a 10 ns step, and a stall there fails the bench. The 1 TΩ shunt and the start without an operating point are gone, and the ladder is down from seven settings to these two. Each oscillator bench prints step_ns, the step of the setting that made its figures (the largest one, where a bench makes several runs). Each record stops at the CLK rising edge that ends its last measured period.
 
-The flip-flops of kt_ctrl were replaced by set-reset latches of plain gates (see the note on the logic latches). The price is CPU time: one period costs about 18 s at tt instead of about 6 s, and more at a corner that needs a repeat.
-
-## Operating point at ss_cold
-
-At ss, 0 C and 1.32 V the powered-down operating point itself failed ("timestep too small; initial timepoint", node NG in kt_bias) with every step setting. A sixth setting adds rshunt = 1e12 (1 TOhm from every node to ground, by estimate 10 ppm or less on the period), which let that supply run through (`signoff sim signoff/koho_tick.toml supply --corner ss_cold`, 1.028 %/V). A seventh setting skips the operating point and ramps the supply from 0 V in 1 us before EN rises. Mismatch sample 6 at tt still fails: its operating point fails with the shunt, and the supply-ramp start stalls at 68 us, so the mismatch row has no value and stays pending.
+The cause is in the simulator, not in the circuit, so it can come back with any new block. No setting with a step longer than 20 ns ran the cases above. One period costs 13.4 s of CPU at tt with the 20 ns step and 20 s with the 10 ns step (the osc bench at tt, 190 us of transient in 83.5 s and 124.6 s of analysis), against the 10 s budget, so cpu_budget stays open in signoff/pending.
