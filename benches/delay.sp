@@ -76,7 +76,7 @@ xr58 r57 ref 0 rppd w=0.5u l=198u b=0
 * R node load besides the string
 cref ref 0 10f
 
-* ramps, 2.42 pF each, held at ground until 2 us and 4 us
+* ramps, 2.42 pF each, held at ground until 2 us and 4 us, run long enough for 7 mV/us
 * The falling case is released 2 us later so that the two decisions do not coincide.
 vresetrise resetrisesource 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 vresetfall resetfallsource 0 pwl(0 {vdd} 4u {vdd} 4.002u 0)
@@ -110,7 +110,7 @@ foreach millivolts 190 250 320 400
   let now = $millivolts / 1000
   alterparam level = $&now
   reset
-  let stop = 4u + now / 11e3 + 1.5u
+  let stop = 4u + now / 7e3 + 1.5u
   tran 20n $&stop 0 50n
 
   * time the rising case

@@ -52,3 +52,35 @@ The plan of KOHO-TICK was reviewed once before design work, against the specific
      - minor
      - Corrected in the plan.
      - none needed
+
+Trim scheme, second cut
+-----------------------
+
+The trim scheme was changed after the first cut missed the step limit at ff_hot: the first unit of bits 2, 3 and 4 is shorter by the hot carry excess, and each coarse ratio is centred on the spread of its boundary over the three corners. One reviewer, who saw only this table, the specification and the trim design document, tried to break the new scheme by arithmetic on that document's tables, without simulation. No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The trim document blamed a ±0.07% boundary movement on the cap corner acting on 24 fF of fixed load, but a ±10% spread on 24 fF moves C(0)/C(31) by only 0.016%. If the stated cause were right, the boundary spread at 31 to 32 (0.44%) would grow by 0.006% per fF of fixed load and pass 0.6% above about 52 fF.
+     - minor
+     - None in the circuit. The boundary steps are measured with the transistors against the other passive corner as well, and again once the extracted load is in the arrays' bench.
+     - trimdac bench at the crossings ss_cold_bcs and ff_hot_wcs (``make crossings``)
+   * - T2
+     - The trim span is taken from 1/(R·C), but the delay adds to every phase and shrinks the frequency span. At ff_hot the span up falls to 29.8% with 300 ns of delay, and the 0.8% margin is gone at about 240 ns.
+     - minor
+     - None needed. The delay is 132 ns at ff_hot on the extracted cells, and on the whole oscillator the span is 30.7% up and 30.7% down at ss_cold and 30.5% up and 30.6% down at ff_hot (codes 0 and 127 from ``make crossings`` against code 53 from the osc bench).
+     - startup bench at codes 0 and 127 at ss_cold and ff_hot (``make crossings``), delay bench at every corner
+   * - T3
+     - Three figures in the trim document did not match its tables: the smallest boundary margin was 0.078%, not 0.08%, the 15 to 16 carry at 27 °C is short by 2.7 fF, not 2.6 fF, and the short units fit about 0.9 fF of hot loss per stack, not 1.0 fF.
+     - minor
+     - The document was corrected.
+     - none needed
+
+The reviewer found sound: the fine code stays monotonic for any hot loss between none and full, so at every temperature between the corners; the coarse law and the rppd and rhigh fractions of every part; the boundary steps against the R and C tables; crossed transistor and passive corners (about 0.37% and 0.22% at the worst boundary); a worst boundary about 5 sigma from zero at the kit's mismatch; and the reach at 27 °C at every process corner. Left open: the spans from the code that trims to 32.768 kHz rather than from code 53, and the temperature drift at the trimmed codes of each corner (about 55, 15 and 99), which the trim bench measures.

@@ -19,8 +19,8 @@ BLOCK_BENCHES = ("delay", "bias", "mirror", "trimdac")
 CASES = [(bench, corner, None) for corner in SKEWED + EXTREMES for bench in BLOCK_BENCHES]
 CASES += [("startup", corner, code) for corner in ("ss_cold", "ff_hot") for code in (0, 127)]
 
-FIGURES = re.compile(r"^(\w+) (\w+): (.+)$")
-ROW = re.compile(r"^row (\w+), (met|missed|not met)\b[^:]*: (.+)$")
+FIGURES = re.compile(r"^(\w+) (\w+)(?: \w+=[-+.\w]+)*(?: mismatch)?: (.+)$")
+ROW = re.compile(r"^row (\w+), (met|measured|missed|not met|not measured)\b[^:]*: (.+)$")
 
 
 class CrossingError(Exception):
@@ -81,8 +81,10 @@ def verdict(rows, failure):
         return f"failed to run: {failure}"
     if not rows:
         return "no row judges this bench at this corner"
-    missed = [name for name, state, _ in rows if state != "met"]
-    return "met" if not missed else "missed: " + ", ".join(missed)
+    missed = [name for name, state, _ in rows if state not in ("met", "measured")]
+    if missed:
+        return "missed: " + ", ".join(missed)
+    return "met" if any(state == "met" for _, state, _ in rows) else "measured, no limit"
 
 
 def table(results):
@@ -112,7 +114,8 @@ def main():
     with open(OUTPUT, "w") as handle:
         handle.write(table(results))
     failed = [case_name(*case) for case, _, rows, failure in results if failure]
-    missed = [case_name(*case) for case, _, rows, failure in results if not failure and verdict(rows, None) != "met"]
+    missed = [case_name(*case) for case, _, rows, failure in results
+              if not failure and verdict(rows, None).startswith(("missed", "no row"))]
     progress(f"wrote {OUTPUT}: {len(failed)} failed to run, {len(missed)} with a missed or unjudged row")
     return 1 if failed else 0
 

@@ -24,6 +24,23 @@ def test_figures_and_rows_are_read():
     assert crossings.verdict(rows[:1], None) == "met"
 
 
+def test_mismatch_figures_are_read():
+    print("parse: a bench with a sample row prints its spread after the word mismatch")
+    text = "mirror sf_hot mismatch: ratio=0.9963..1.006(sigma 0.00199)\nrow mirror_ratio, measured on the schematic: 0.00199 (no limit) at sf_hot\n"
+    figures, rows = crossings.parse(text, "mirror", "sf_hot")
+    assert figures == "ratio=0.9963..1.006(sigma 0.00199)"
+    assert rows == [("mirror_ratio", "measured", "0.00199 (no limit) at sf_hot")]
+    assert crossings.verdict(rows, None) == "measured, no limit"
+
+
+def test_a_run_at_a_code_is_read():
+    print("parse: a run with --at names its parameter after the corner")
+    text = "startup ss_cold code=0.0: periods=2.5526, final_period_us=28.523\nrow startup, met on the schematic: 2.5526 (at most 20) at ss_cold code=0.0\n"
+    figures, rows = crossings.parse(text, "startup", "ss_cold")
+    assert figures == "periods=2.5526, final_period_us=28.523"
+    assert crossings.verdict(rows, None) == "met"
+
+
 def test_other_bench_or_corner_or_garbage_fails():
     print("parse: figures of another bench or corner, or no figures at all, fail")
     with pytest.raises(crossings.CrossingError):

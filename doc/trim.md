@@ -18,7 +18,7 @@ An off bit leaves its bottom plate floating, and the plate follows TOP through t
 | 3 | 8 | 2.545u square | 2.60 fF |
 | 4 | 16 | 2.045u square | 6.13 fF |
 
-At ff_hot every carry then steps one LSB. At 27 °C and below the carries step less than one LSB, by at most 2.6 fF at the 15 to 16 carry, and never less than about 0.41% of the node. Between these cases the loss grows steadily with temperature, so a carry steps between those two values and the fine code stays monotonic.
+At ff_hot every carry then steps within about 0.6 fF of one LSB, because the short units were fitted to a loss of about 0.9 fF per stack. At 27 °C and below the carries step less than one LSB, by at most 2.7 fF at the 15 to 16 carry, and never less than about 0.41% of the node. Between these cases the loss grows steadily with temperature, so a carry steps between those two values and the fine code stays monotonic.
 
 Plates are not tied to TOP in the off state. Any open path from TOP to VSS leaks from TOP, so a tie only moves the loss, and the on tie stack injects gate current into TOP that depends on the supply (see the note "Gate current of a tie switch on the capacitor node").
 
@@ -36,13 +36,13 @@ The first cut took ρ = (1 + u/2) · C(31)/C(0) at tt, so that every boundary st
 | off-bit plate loss at 70 °C: it adds to C(0), where five bits are off, and not to C(31) | about +0.25% at ff_hot |
 | the open shorting switches leak across their segments at 70 °C, and the on switches inject gate current into the string | +0.03% to −0.07% at ff_hot, different for each boundary |
 
-Each ρ_k is therefore chosen so that its boundary step is centred at 0.30% between its smallest and largest value over tt, ss_cold and ff_hot. This keeps every boundary inside the window from 0 to 0.6% with at least 0.08% to spare at either end. The chosen ratios at tt are 1.1740, 1.1743 and 1.1746.
+Each ρ_k is therefore chosen so that its boundary step is centred at 0.30% between its smallest and largest value over tt, ss_cold and ff_hot. This kept every boundary inside the window from 0 to 0.6% with at least 0.078% to spare at either end. Since the phase switches were cut from six to three devices, the C1 node carries less junction capacitance and every boundary sits about 0.02% lower, so the smallest margin is now 0.061% (31 to 32 at ss_cold). The chosen ratios at tt are 1.1740, 1.1743 and 1.1746.
 
 | boundary | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 31 to 32 | 0.153% | 0.078% | 0.517% |
-| 63 to 64 | 0.178% | 0.110% | 0.490% |
-| 95 to 96 | 0.202% | 0.140% | 0.463% |
+| 31 to 32 | 0.135% | 0.061% | 0.497% |
+| 63 to 64 | 0.160% | 0.094% | 0.469% |
+| 95 to 96 | 0.184% | 0.124% | 0.442% |
 
 When the capacitor node changes (an extracted load, a new comparator input), you must run the trimdac bench at the three corners, centre each boundary again and recompute the segment lengths. The resistance of a kit resistor is linear in its effective length leff = (b + 1) · l + (2/κ · weff + ps) · b, with b bends and l the length of one straight leg. At tt and 27 °C a 0.5u rppd device has 507.81 Ω per µm of leff plus 140 Ω of contacts, and a 1u rhigh device has 1478.26 Ω per µm plus 160 Ω. Every part keeps 7.15% of its resistance in rhigh, the fraction that nulls the first-order temperature coefficient.
 
@@ -68,20 +68,22 @@ Run `signoff sim signoff/koho_tick.toml trimdac --corner CORNER` for tt, ss_cold
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| max_step_pct | 0.568 | 0.572 | 0.566 | at most 0.6 |
-| min_step_pct | 0.153 | 0.078 | 0.444 | above 0 |
-| span_up_pct | 31.07 | 31.12 | 30.83 | at least 30 |
-| span_down_pct | 30.95 | 30.96 | 30.81 | at least 30 |
+| max_step_pct | 0.569 | 0.572 | 0.567 | at most 0.6 |
+| min_step_pct | 0.135 | 0.061 | 0.442 | above 0 |
+| span_up_pct | 31.09 | 31.13 | 30.85 | at least 30 |
+| span_down_pct | 30.95 | 30.97 | 30.81 | at least 30 |
 | R0, R1, R2, R3 (MΩ) | 5.324, 6.250, 7.339, 8.621 | 5.921, 6.950, 8.161, 9.586 | 4.743, 5.570, 6.540, 7.676 | |
-| C(0), C(31), C(53) (pF) | 2.167, 2.540, 2.419 | 2.376, 2.787, 2.654 | 1.959, 2.288, 2.182 | |
+| C(0), C(31), C(53) (pF) | 2.165, 2.538, 2.417 | 2.373, 2.784, 2.651 | 1.959, 2.290, 2.183 | |
 
-The whole oscillator at code 53 runs at 33.07 kHz and draws 261.9 nA at tt (`signoff sim signoff/koho_tick.toml osc --corner tt`, first solver setting), as in the first cut.
+These figures come from the schematic of the arrays and of the three-device phase switches. The whole oscillator at code 53, with the comparator, the Schmitt trigger and the mirror bank extracted, runs at 32.76 kHz and draws 260.7 nA at tt (`signoff sim signoff/koho_tick.toml osc --corner tt`).
 
 Against the first cut the spans are about 1.1% (up) and 0.75% (down) smaller, mostly because the short units shrink C(31).
 
+## Whole oscillator and crossings
+
+The trim search finds a code within 0.5% of 32.768 kHz at every process corner (0.10% at worst, ff_hot), and with that code fixed the frequency moves by at most 0.28% from 0 to 70 °C (ff_hot). On the whole oscillator the span from code 53 is 30.5% to 30.7% in both directions at ss_cold and ff_hot, so the comparator delay does not take the span below 30%. These figures come from `signoff run signoff/koho_tick.toml`, with the comparator, the Schmitt trigger and the mirror bank extracted, and from `make crossings` (doc/crossings.md). The trimdac bench meets the step and span rows at the sf and fs corners at 0, 27 and 70 °C and at the crossings of transistors against passives (doc/crossings.md).
+
 ## What was not run
 
-- The trim search, the temperature drift and the supply sensitivity of the whole oscillator were not rerun with these arrays. The hot loss at code 53 is about 2 fF, as in the first cut, so the temperature drift should not move.
-- Mismatch was not simulated. By the kit's mismatch figures a boundary step has a sigma of about 0.015% and a carry step about 0.01%, small against the 0.08% margin.
-- The sf and fs corners and the crossings of the ranges were not run.
-- Nothing here comes from an extracted layout. The 24 fF of fixed capacitance is an estimate, so the coarse ratios must be centred again once the core is extracted.
+- Mismatch of the arrays was not simulated in the trimdac bench. By the kit's mismatch figures a boundary step has a sigma of about 0.015% and a carry step about 0.01%, small against the 0.061% margin.
+- The arrays themselves are not drawn, so their node capacitance is still the estimate, and the coarse ratios must be centred again once they are extracted.
