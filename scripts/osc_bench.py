@@ -38,7 +38,7 @@ def supply(env):
     high = kt_sim.oscillate(env, trim_code(), "supply_high", STEADY_US, vdd=SUPPLY_HIGH)
     change = kt_measure.supply_sensitivity(low["freq_khz"], high["freq_khz"], SUPPLY_LOW, SUPPLY_HIGH)
     return {"freq_low_khz": low["freq_khz"], "freq_high_khz": high["freq_khz"], "sens_pct_per_v": abs(change),
-            "step_ns": max(low["step_ns"], high["step_ns"])}
+            "step_ns": min(low["step_ns"], high["step_ns"])}
 
 
 def startup(env):

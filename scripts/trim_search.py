@@ -101,7 +101,7 @@ def main():
         "freq_70c_khz": hot_cold[1],
         "drift_pct": drift_pct(reference, hot_cold),
         "search_runs": len(runs),
-        "step_ns": max(steps),
+        "step_ns": min(steps),
     })
     return 0
 

@@ -57,6 +57,6 @@ The three attempts on the whole oscillator were these.
 
 ## Fix
 
-Every oscillator run starts from the supply ramp and runs with gear, chgtol 1e-16 and a 20 ns largest step. A run that stalls is repeated once with a 10 ns step, and a stall there fails the bench. The 1 TΩ shunt and the start without an operating point are gone, and the ladder is down from seven settings to these two. Each oscillator bench prints step_ns, the step of the setting that made its figures (the largest one, where a bench makes several runs). Each record stops at the CLK rising edge that ends its last measured period.
+Every oscillator run starts from the supply ramp and runs with gear, chgtol 1e-16 and a 20 ns largest step. A run that stalls is repeated once with a 10 ns step, and a stall there fails the bench. The 1 TΩ shunt and the start without an operating point are gone, and the ladder is down from seven settings to these two. Each oscillator bench prints step_ns, the step of the setting that made its figures (the shorter one, where a bench makes several runs and one of them was repeated). Each record stops at the CLK rising edge that ends its last measured period.
 
 The cause is in the simulator, not in the circuit, so it can come back with any new block. No setting with a step longer than 20 ns ran the cases above. One period costs 13.4 s of CPU at tt with the 20 ns step and 20 s with the 10 ns step (the osc bench at tt, 190 us of transient in 83.5 s and 124.6 s of analysis), against the 10 s budget, so cpu_budget stays open in signoff/pending.
