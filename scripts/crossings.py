@@ -96,12 +96,13 @@ def table(results):
         "Each case runs one bench of the whole-oscillator configuration at one crossing of the specification's ranges,",
         "through `signoff sim` on crossings/koho_tick.toml, with the drawn cells extracted and the rest on the schematic.",
         "The verdict is the one that `signoff sim` printed for the rows of that bench.",
+        "The code column names the trim code of an oscillator run; the block benches take no code and show a dash.",
         "",
         "| case | bench | corner | code | figures | verdict |",
         "|---|---|---|---|---|---|",
     ]
     for (bench, corner, code), figures, rows, failure in results:
-        code_text = "53" if code is None else str(code)
+        code_text = "-" if code is None else str(code)
         lines.append(f"| {case_name(bench, corner, code)} | {bench} | {corner} | {code_text} | "
                      f"{figures or '-'} | {verdict(rows, failure)} |")
     return "\n".join(lines) + "\n"
@@ -113,7 +114,7 @@ def main():
         results = list(pool.map(run_case, CASES))
     with open(OUTPUT, "w") as handle:
         handle.write(table(results))
-    failed = [case_name(*case) for case, _, rows, failure in results if failure]
+    failed = [case_name(*case) for case, _, _, failure in results if failure]
     missed = [case_name(*case) for case, _, rows, failure in results
               if not failure and verdict(rows, None).startswith(("missed", "no row"))]
     progress(f"wrote {OUTPUT}: {len(failed)} failed to run, {len(missed)} with a missed or unjudged row")

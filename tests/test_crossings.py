@@ -64,3 +64,12 @@ def test_cases_cover_every_crossing_once():
     assert len(crossings.CASES) == 4 * 10 + 4
     assert ("startup", "ss_cold", 0) in crossings.CASES and ("startup", "ff_hot", 127) in crossings.CASES
     assert "--at" in crossings.command("startup", "ss_cold", 0)
+
+
+def test_block_benches_show_no_code():
+    print("table: a block bench takes no trim code and shows a dash, an oscillator run shows its code")
+    results = [(("delay", "sf_typ", None), "total_ns=260", [("delay_worst", "met", "x")], None),
+               (("startup", "ff_hot", 127), "periods=0.9", [("startup", "met", "x")], None)]
+    lines = crossings.table(results).splitlines()
+    assert "| delay_sf_typ | delay | sf_typ | - | total_ns=260 | met |" in lines
+    assert "| startup_ff_hot_code127 | startup | ff_hot | 127 | periods=0.9 | met |" in lines

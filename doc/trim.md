@@ -75,7 +75,7 @@ Run `signoff sim signoff/koho_tick.toml trimdac --corner CORNER` for tt, ss_cold
 | R0, R1, R2, R3 (MΩ) | 5.324, 6.250, 7.339, 8.621 | 5.921, 6.950, 8.161, 9.586 | 4.743, 5.570, 6.540, 7.676 | |
 | C(0), C(31), C(53) (pF) | 2.165, 2.538, 2.417 | 2.373, 2.784, 2.651 | 1.959, 2.290, 2.183 | |
 
-These figures come from the schematic of the arrays and of the three-device phase switches. The whole oscillator at code 53, with the comparator, the Schmitt trigger and the mirror bank extracted, runs at 32.76 kHz and draws 260.7 nA at tt (`signoff sim signoff/koho_tick.toml osc --corner tt`).
+These figures come from the schematic of the arrays and of the three-device phase switches, as the trimdac bench printed them in the clean-clone CI run named in the README's results, and the boundary table above comes from the same run. The whole oscillator at code 53, with the comparator, the Schmitt trigger and the mirror bank extracted, runs at 32.76 kHz and draws 260.7 nA at tt (`signoff sim signoff/koho_tick.toml osc --corner tt`).
 
 Against the first cut the spans are about 1.1% (up) and 0.75% (down) smaller, mostly because the short units shrink C(31).
 
