@@ -29,7 +29,7 @@ In phase A the comparator compares C1 (through S1) with the resistor (through S2
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in signoff/, which `.ci/run` made on a clean clone on 23 December 2026, copied from build/signoff/NAME/spec/values.csv. In every whole-oscillator bench the comparator, the Schmitt trigger and the mirror bank are simulated from their extracted layouts (capacitance only) and the bias, switches, arrays and logic from their schematics with estimated wire loads. The trimdac bench simulates the arrays and switches alone, so its figures are schematic only. signoff labels the mixed runs "schematic" in its tables, because not every cell in them is extracted. The corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). A row with one figure is judged at tt alone, and the mismatch figures are sigma over mean of 30 fixed-seed samples at tt.
+The figures below come from `signoff run` on every configuration in signoff/, which `.ci/run` made on a clean clone of commit 6e7e718 on 23 December 2026 (16.5 minutes on 8 cores), copied from build/signoff/NAME/spec/values.csv. In every whole-oscillator bench the comparator, the Schmitt trigger and the mirror bank are simulated from their extracted layouts (capacitance only) and the bias, switches, arrays and logic from their schematics with estimated wire loads. The trimdac bench simulates the arrays and switches alone, so its figures are schematic only. signoff labels the mixed runs "schematic" in its tables, because not every cell in them is extracted. The corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). A row with one figure is judged at tt alone, and the mismatch figures are sigma over mean of 30 fixed-seed samples at tt.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
