@@ -56,7 +56,7 @@ The plan of KOHO-TICK was reviewed once before design work, against the specific
 Trim scheme, second cut
 -----------------------
 
-The trim scheme was changed after the first cut missed the step limit at ff_hot: the first unit of bits 2, 3 and 4 is shorter by the hot carry excess, and each coarse ratio is centred on the spread of its boundary over the three corners. One reviewer, who saw only this table, the specification and the trim design document, tried to break the new scheme by arithmetic on that document's tables, without simulation. No serious fault was found.
+The trim scheme was changed after the first cut missed the step limit at ff_hot: the first unit of bits 2, 3 and 4 is shorter by the hot carry excess, and each coarse ratio is centred on the spread of its boundary over the three corners. One reviewer, a separate assistant session run on this machine (no person), which saw only this table, the specification and the trim design document, tried to break the new scheme by arithmetic on that document's tables, without simulation. No serious fault was found.
 
 .. list-table::
    :header-rows: 1
