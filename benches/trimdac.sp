@@ -175,6 +175,9 @@ echo "span_down_pct = $&span_down"
 echo "step_31_pct = $&step_31"
 echo "step_63_pct = $&step_63"
 echo "step_95_pct = $&step_95"
+
+* Write the law of every code for the trim curve
+echo $&frequency > trim_law.txt
 .endc
 
 .end
