@@ -7,8 +7,8 @@
 Vdd vdd 0 pwl(0 {vstart} {tramp} {vsup})
 Xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk rdy koho_tick
 
-* enable through a driver's resistance, 2 ns edge
-Ven en_src 0 pulse(0 {vsup} {ten} 2n 2n 1 2)
+* enable through a driver's resistance, 2 ns edges, low from toff to ton
+Ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vsup} {toff} {vsup} {toff+2n} 0 {ton} 0 {ton+2n} {vsup})
 Ren en_src en 1k
 
 * static trim pins through 10 kOhm, driven from the same ramped supply

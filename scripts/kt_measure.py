@@ -129,6 +129,65 @@ def settling(record, clock="clk", enable="en", tolerance=0.01, final_count=2, af
     return {"periods": (rises[first_good] - edges[0]) / final, "final_period_us": final * 1e6}
 
 
+def clock_pulses(rises, falls):
+    """Start, width and level (1 high, 0 low) of every whole pulse from the first rise to the last edge."""
+    edges = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    while edges and edges[0][1] == 0:
+        edges.pop(0)
+    pulses = []
+    for (start, level), (stop, next_level) in zip(edges, edges[1:]):
+        if next_level == level:
+            raise MeasureError(f"two {'rising' if level else 'falling'} edges in a row at {stop:.6g} s")
+        pulses.append((start, stop - start, level))
+    return pulses
+
+
+def steady_phase(record, clock="clk"):
+    """The shorter phase of the last whole period of a record that stops at a CLK rise."""
+    time = column(record, "time")
+    rises, falls = clock_edges(time, column(record, clock))
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} clock rises, a whole period needs 2")
+    inside = falls[(falls > rises[-2]) & (falls < rises[-1])]
+    if len(inside) != 1:
+        raise MeasureError(f"the last period has {len(inside)} falling edges")
+    return min(inside[0] - rises[-2], rises[-1] - inside[0])
+
+
+def enable_toggle(record, phase, fraction=0.9, clock="clk", enable="en"):
+    """CLK pulses shorter than a fraction of the phase around one fall and rise of EN."""
+    time = column(record, "time")
+    rises, falls = clock_edges(time, column(record, clock))
+    enable_wave = column(record, enable)
+    level = 0.5 * (np.min(enable_wave) + np.max(enable_wave))
+    enable_falls = crossings(time, enable_wave, level, False)
+    enable_rises = crossings(time, enable_wave, level, True)
+    if len(enable_falls) != 1 or len(enable_rises) != 2:
+        raise MeasureError(f"enable falls {len(enable_falls)} and rises {len(enable_rises)} times, "
+                           "one fall between two rises is needed")
+    off, on = enable_falls[0], enable_rises[1]
+    if not enable_rises[0] < off < on:
+        raise MeasureError("enable does not fall between its two rises")
+    before = rises[rises < off]
+    if len(before) == 0 or np.any((falls > before[-1]) & (falls < off)):
+        raise MeasureError("enable does not fall inside a CLK high pulse")
+    after = rises[rises > on]
+    if len(after) < 2:
+        raise MeasureError(f"CLK rose {len(after)} times after enable returned, 2 are needed")
+    if phase <= 0:
+        raise MeasureError(f"the steady phase {phase:g} s is not positive")
+
+    pulses = clock_pulses(rises, falls)
+    widths = np.array([width for _, width, _ in pulses])
+    return {
+        "short_pulses": int(np.sum(widths < fraction * phase)),
+        "shortest_us": float(np.min(widths)) * 1e6,
+        "phase_us": phase * 1e6,
+        "en_delay_ns": (off - before[-1]) * 1e9,
+        "restart_us": (after[0] - on) * 1e6,
+    }
+
+
 def supply_sensitivity(low, high, low_volts, high_volts):
     """Relative frequency change per volt, in %/V, of two steady records."""
     if high_volts <= low_volts:

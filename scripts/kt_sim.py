@@ -24,6 +24,9 @@ SETTINGS = (
 # low; EN rises at 2 us as in the fixture.
 SUPPLY_RAMP = "1u"
 
+# EN stays high after it rises unless a run gives its own low interval.
+ENABLE_HELD = (1.0, 2.0)
+
 STALL = re.compile(r"(?i)timestep too small")
 FAILURE = re.compile(r"(?im)^\s*error\b|fatal|aborted|no such vector")
 
@@ -53,9 +56,12 @@ def environment():
     return found
 
 
-def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None):
+def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None, enable_low=None):
     """One oscillator transient at a trim code, stopped at a count of CLK rising edges."""
     supply = env["vdd"] if vdd is None else vdd
+    fall, rise = ENABLE_HELD if enable_low is None else enable_low
+    if not 0 < fall < rise:
+        raise SimulationError(f"EN low interval {fall:g} s to {rise:g} s is not ordered")
     # Stop past the edge's middle, so the last edge is whole for the measurement.
     high, low = 0.8 * supply, 0.2 * supply
     lines = [f"KOHO-TICK oscillator, code {code}, {tag}", f'.include "{env["header"]}"']
@@ -66,6 +72,7 @@ def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None
         f'.include "{env["netlist"]}"',
         f".param code={code:d} vsup={supply:g}",
         f".param vstart=0 tramp={SUPPLY_RAMP}",
+        f".param toff={fall:.12g} ton={rise:.12g}",
         f'.include "{ROOT}/cells/koho_tick.sp"',
         f'.include "{ROOT}/benches/fixture.sp"',
         "Btemp temp_probe 0 v=temper",
@@ -145,12 +152,13 @@ def step_ns(setting):
     return float(match.group(1))
 
 
-def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTINGS):
+def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTINGS, enable_low=None):
     """Run the oscillator, repeating a stalled run with the next setting; any other failure stops at once."""
     for number, setting in enumerate(settings, start=1):
         name = f"{tag}_try{number}"
         try:
-            output = run_deck(env["dir"], name, oscillator_deck(env, code, name, stop_us, rises, setting, temp, vdd))
+            deck = oscillator_deck(env, code, name, stop_us, rises, setting, temp, vdd, enable_low)
+            output = run_deck(env["dir"], name, deck)
         except StallError as error:
             print(f"kt_sim: {error} with {describe(setting)}", flush=True)
             continue

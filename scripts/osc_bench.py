@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Full-oscillator command benches: steady run, supply sweep and start-up"""
+"""Full-oscillator command benches: steady run, supply sweep, start-up and EN toggle"""
 
 import os
 import sys
@@ -13,6 +13,15 @@ STARTUP_US = 800
 STARTUP_RISES = 14
 SUPPLY_LOW = 1.08
 SUPPLY_HIGH = 1.32
+
+# EN falls 10 ns after CLK rise 3, inside that phase B, and stays low for
+# longer than a phase, so the core stops before EN returns.
+TOGGLE_RISE = 3
+TOGGLE_DELAY = 10e-9
+TOGGLE_LOW = 20e-6
+TOGGLE_AFTER = 3
+TOGGLE_US = 700
+SHORT_FRACTION = 0.9
 
 
 def trim_code():
@@ -48,7 +57,27 @@ def startup(env):
     return figures
 
 
-BENCHES = {"osc": steady, "mc": steady, "supply": supply, "startup": startup}
+def entoggle(env):
+    code = trim_code()
+
+    # find the CLK rise, and take the steady phase from the period before it
+    found, _, step = kt_sim.record(env, code, "entoggle_find", TOGGLE_US, TOGGLE_RISE)
+    rises, _ = kt_measure.clock_edges(kt_measure.column(found, "time"), kt_measure.column(found, "clk"))
+    if len(rises) < TOGGLE_RISE:
+        raise kt_measure.MeasureError(f"{len(rises)} CLK rises before the toggle, {TOGGLE_RISE} are needed")
+    phase = kt_measure.steady_phase(found)
+    fall = rises[TOGGLE_RISE - 1] + TOGGLE_DELAY
+
+    # repeat the run with the same solver setting, so it reaches that rise alike
+    settings = [setting for setting in kt_sim.SETTINGS if kt_sim.step_ns(setting) <= step]
+    data, _, step = kt_sim.record(env, code, "entoggle", TOGGLE_US, TOGGLE_RISE + TOGGLE_AFTER,
+                                  settings=settings, enable_low=(fall, fall + TOGGLE_LOW))
+    figures = kt_measure.enable_toggle(data, phase, SHORT_FRACTION)
+    figures["step_ns"] = step
+    return figures
+
+
+BENCHES = {"osc": steady, "mc": steady, "supply": supply, "startup": startup, "entoggle": entoggle}
 
 
 def main(argv=None):

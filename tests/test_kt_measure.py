@@ -101,3 +101,60 @@ def test_supply_sensitivity_sign_and_order():
     assert km.supply_sensitivity(32.24, 32.0, 1.08, 1.32) < 0
     with pytest.raises(km.MeasureError):
         km.supply_sensitivity(32.0, 32.24, 1.32, 1.08)
+
+
+def toggle_record(highs, enable_off, enable_on, stop, step=1e-9):
+    """CLK high over the given intervals, EN high from 1 us except between its off and on times."""
+    time = np.arange(0.0, stop, step)
+    clock = np.zeros_like(time)
+    for start, end in highs:
+        clock[(time >= start) & (time < end)] = 1.2
+    enable = 1.2 * ((time > 1e-6) & ~((time > enable_off) & (time < enable_on)))
+    return {"time": time, "v(clk)": clock, "v(en)": enable}
+
+
+PHASE = 15e-6
+# three whole periods, EN falls 10 ns into the third phase B, a stop, then two more rises
+HIGHS = [(20e-6, 35e-6), (50e-6, 65e-6), (80e-6, 95e-6), (150e-6, 165e-6), (180e-6, 195e-6)]
+
+
+def test_clock_pulses_alternate_from_the_first_rise():
+    print("pulses: start, width and level from the first rise, a doubled edge fails")
+    pulses = km.clock_pulses(np.array([1.0, 3.0, 6.0]), np.array([0.5, 2.0, 4.0]))
+    assert pulses == [(1.0, 1.0, 1), (2.0, 1.0, 0), (3.0, 1.0, 1), (4.0, 2.0, 0)]
+    with pytest.raises(km.MeasureError):
+        km.clock_pulses(np.array([1.0, 2.0]), np.array([3.0]))
+
+
+def test_steady_phase_is_the_shorter_one(tmp_path):
+    print("phase: the shorter of high and low in the last period, either duty")
+    period = 1 / 32768
+    for duty in (0.4, 0.6):
+        record = km.read_record(write_clock(tmp_path / f"duty{duty}.dat", period, duty, 6))
+        assert km.steady_phase(record) == pytest.approx(0.4 * period, rel=5e-3)
+
+
+def test_enable_toggle_counts_short_pulses():
+    print("toggle: whole pulses give none, a 30 ns runt after the EN fall gives one")
+    whole = km.enable_toggle(toggle_record(HIGHS, 80.01e-6, 100e-6, 200e-6), PHASE)
+    assert whole["short_pulses"] == 0
+    assert whole["shortest_us"] == pytest.approx(15.0, rel=1e-3)
+    assert whole["en_delay_ns"] == pytest.approx(10.0, abs=2.0)
+    assert whole["restart_us"] == pytest.approx(50.0, rel=1e-3)
+    runt = HIGHS[:2] + [(80e-6, 80.03e-6)] + HIGHS[3:]
+    cut = km.enable_toggle(toggle_record(runt, 80.01e-6, 100e-6, 200e-6), PHASE)
+    assert cut["short_pulses"] == 1
+    assert cut["shortest_us"] == pytest.approx(0.03, abs=0.01)
+    assert km.enable_toggle(toggle_record(HIGHS, 80.01e-6, 100e-6, 200e-6), 2 * PHASE)["short_pulses"] == 8
+
+
+@pytest.mark.parametrize("enable_off, enable_on, stop", [
+    (70e-6, 100e-6, 200e-6),
+    (80.01e-6, 190e-6, 200e-6),
+    (80.01e-6, 100e-6, 170e-6),
+    (80.01e-6, 300e-6, 200e-6),
+])
+def test_enable_toggle_needs_a_fall_in_phase_b_and_a_restart(enable_off, enable_on, stop):
+    print(f"toggle: EN off {enable_off:g} s, on {enable_on:g} s, record to {stop:g} s fails")
+    with pytest.raises(km.MeasureError):
+        km.enable_toggle(toggle_record(HIGHS, enable_off, enable_on, stop), PHASE)

@@ -64,6 +64,18 @@ def test_deck_ramps_the_supply_and_stops_on_clock_edges():
     assert not any("uic" in line or "rshunt" in line for line in lines)
 
 
+def test_deck_holds_enable_high_unless_a_low_interval_is_given():
+    print("deck: EN stays high by default, a low interval is placed before the fixture, a reversed one fails")
+    first = kt_sim.SETTINGS[0]
+    held = kt_sim.oscillator_deck(ENV, 53, "t", 100, 6, first).splitlines()
+    assert ".param toff=1 ton=2" in held
+    lines = kt_sim.oscillator_deck(ENV, 53, "t", 100, 6, first, enable_low=(98.01e-6, 118.01e-6)).splitlines()
+    fixture = next(i for i, line in enumerate(lines) if "fixture.sp" in line)
+    assert lines.index(".param toff=9.801e-05 ton=0.00011801") < fixture
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.oscillator_deck(ENV, 53, "t", 100, 6, first, enable_low=(2e-5, 1e-5))
+
+
 def test_a_failing_run_raises(tmp_path):
     print("run: an ngspice error stops the bench")
     with pytest.raises(kt_sim.SimulationError):

@@ -25,7 +25,7 @@ In phase A the comparator compares C1 (through S1) with the resistor (through S2
 | EN | input | high runs the oscillator; a fall during phase B takes effect at the end of that phase |
 | TRIM6 to TRIM0 | input | static trim code, 0 fastest, 53 nominal; TRIM6 and TRIM5 select 0 to 3 coarse resistor segments, TRIM4 to TRIM0 add binary capacitor steps |
 | CLK | output | the phase, buffered, from the first whole phase after enable |
-| RDY | output | not built yet, held low |
+| RDY | output | rises at the CLK rise that ends the 16th whole period, and is low while the oscillator is stopped or its bias has not started |
 
 ## Results
 
