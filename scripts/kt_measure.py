@@ -99,15 +99,24 @@ def steady(record, clock="clk", skip=3, count=2, supply="vdd"):
         "phase_us": (period - high) * 1e6,
     }
     if supply:
-        current = -column(record, supply)
-        window = (time >= start) & (time <= stop)
-        inside = np.concatenate(([start], time[window], [stop]))
-        values = np.interp(inside, time, current)
-        charge = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(inside)))
-        figures["idd_na"] = 1e9 * charge / (stop - start)
-        if figures["idd_na"] <= 0:
-            raise MeasureError(f"supply current {figures['idd_na']:.3f} nA is not positive")
+        figures["idd_na"] = mean_current(record, start, stop, supply)
     return figures
+
+
+def mean_current(record, start, stop, supply="vdd"):
+    """Mean current drawn from the supply over [start, stop], in nA."""
+    time = column(record, "time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"current window {start:.6g} s to {stop:.6g} s is outside the record")
+    current = -column(record, supply)
+    window = (time >= start) & (time <= stop)
+    inside = np.concatenate(([start], time[window], [stop]))
+    values = np.interp(inside, time, current)
+    charge = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(inside)))
+    mean = 1e9 * charge / (stop - start)
+    if mean <= 0:
+        raise MeasureError(f"supply current {mean:.3f} nA is not positive")
+    return mean
 
 
 def settling(record, clock="clk", enable="en", tolerance=0.01, final_count=2, after=3):

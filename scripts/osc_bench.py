@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Full-oscillator command benches: steady run, supply sweep, start-up and EN toggle"""
+"""Full-oscillator command benches: steady run, supply sweep, start-up, EN toggle and EN-low current"""
 
 import os
 import sys
@@ -22,6 +22,13 @@ TOGGLE_LOW = 20e-6
 TOGGLE_AFTER = 3
 TOGGLE_US = 700
 SHORT_FRACTION = 0.9
+
+# EN is high for 1 us only, so the core stops in its first phase A; the
+# current is averaged once the bias and the logic have come to rest.
+STANDBY_OFF = 3e-6
+STANDBY_FROM = 50e-6
+STANDBY_TO = 99e-6
+STANDBY_US = 100
 
 
 def trim_code():
@@ -77,7 +84,17 @@ def entoggle(env):
     return figures
 
 
-BENCHES = {"osc": steady, "mc": steady, "supply": supply, "startup": startup, "entoggle": entoggle}
+def standby(env):
+    data, _, step = kt_sim.record(env, trim_code(), "standby", STANDBY_US, 1, enable_low=(STANDBY_OFF, 1.0))
+    clock = kt_measure.column(data, "clk")
+    if clock.max() > 0.5 * env["vdd"]:
+        time = kt_measure.column(data, "time")
+        raise kt_measure.MeasureError(f"CLK rose at {time[clock > 0.5 * env['vdd']][0]:.6g} s with EN low")
+    return {"current_na": kt_measure.mean_current(data, STANDBY_FROM, STANDBY_TO), "step_ns": step}
+
+
+BENCHES = {"osc": steady, "mc": steady, "supply": supply, "startup": startup, "entoggle": entoggle,
+           "standby": standby}
 
 
 def main(argv=None):

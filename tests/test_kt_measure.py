@@ -158,3 +158,18 @@ def test_enable_toggle_needs_a_fall_in_phase_b_and_a_restart(enable_off, enable_
     print(f"toggle: EN off {enable_off:g} s, on {enable_on:g} s, record to {stop:g} s fails")
     with pytest.raises(km.MeasureError):
         km.enable_toggle(toggle_record(HIGHS, enable_off, enable_on, stop), PHASE)
+
+
+def test_mean_current_of_a_step_and_its_window():
+    print("current: a 10 nA to 30 nA step averages to 20 nA over windows centred on it and 10 nA before it; a window past the record or a negative current fails")
+    time = np.linspace(0.0, 100e-6, 1001)
+    current = np.where(time < 50e-6, 10e-9, 30e-9)
+    record = {"time": time, "i(vdd)": -current}
+    assert km.mean_current(record, 0.0, 100e-6) == pytest.approx(20.0, rel=1e-3)
+    assert km.mean_current(record, 37.5e-6, 62.5e-6) == pytest.approx(20.0, rel=5e-3)
+    assert km.mean_current(record, 25e-6, 75e-6) == pytest.approx(20.0, rel=5e-3)
+    assert km.mean_current(record, 0.0, 50e-6) == pytest.approx(10.0, rel=1e-2)
+    with pytest.raises(km.MeasureError):
+        km.mean_current(record, 50e-6, 120e-6)
+    with pytest.raises(km.MeasureError):
+        km.mean_current({"time": time, "i(vdd)": current}, 0.0, 100e-6)
