@@ -10,7 +10,6 @@ export PLATFORM = ihp-sg13g2
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/kt_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/kt_ctrl.sdc
-export KT_SDC = $(FLOW_DIR)/kt_ctrl.sdc
 
 # both Liberty corners in every timing step
 export CORNERS = slow fast

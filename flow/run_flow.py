@@ -24,7 +24,8 @@ KEPT_CELLS = {
     "u_pb_delay": "sg13g2_dlygate4sd3_1",
 }
 
-NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+ELECTRICAL_SECTIONS = {"max slew": "slew", "max capacitance": "capacitance", "max fanout": "fanout"}
+VIOLATOR = re.compile(r"^(\S+)\s+-?\d+(?:\.\d+)?\s+-?\d+(?:\.\d+)?\s+-?\d+(?:\.\d+)?\s+\(VIOLATED\)\s*$")
 
 
 class FlowError(Exception):
@@ -38,7 +39,7 @@ def progress(message):
 def read(path):
     if not os.path.isfile(path):
         raise FlowError(f"missing report {path}")
-    with open(path) as handle:
+    with open(path, errors="replace") as handle:
         return handle.read()
 
 
@@ -49,6 +50,14 @@ def last_match(pattern, text, what):
     return matches[-1]
 
 
+def section(text, name):
+    """Return the lines between 'kt_section NAME' and the next marker."""
+    match = re.search(rf"^kt_section {name}\n(.*?)^kt_section ", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise FlowError(f"no {name} section in the timing log")
+    return match.group(1)
+
+
 def route_drc_count(report, log):
     """Count the violations in the router's DRC report and check the log agrees."""
     from_report = len(re.findall(r"^\s*violation type", report, re.MULTILINE))
@@ -57,6 +66,17 @@ def route_drc_count(report, log):
     if from_report != from_log:
         raise FlowError(f"DRC report lists {from_report} violations, the router log {from_log}")
     return from_report
+
+
+def layout_drc_count(database, log):
+    """Count the KLayout DRC markers and check the deck's own total agrees."""
+    if "<report-database>" not in database:
+        raise FlowError("the KLayout DRC report is not a report database")
+    from_database = len(re.findall(r"<item>", database))
+    from_log = int(last_match(r"^Number of DRC errors: (\d+)\s*$", log, "the DRC error total"))
+    if from_database != from_log:
+        raise FlowError(f"DRC database holds {from_database} markers, the deck counted {from_log}")
+    return from_database
 
 
 def antenna_count(text):
@@ -79,11 +99,51 @@ def worst_slack(text, path_delay):
     return value
 
 
-def electrical_count(text):
-    """Sum the slew, capacitance and fanout violators printed by the corner script."""
-    line = last_match(rf"^kt_electrical slew (\d+) capacitance (\d+) fanout (\d+)\s*$", text,
-                      "electrical violator counts")
-    return sum(int(value) for value in line)
+def electrical_violators(text):
+    """List the violating pins of each limit, checked against the timer's own counts."""
+    pins = {kind: [] for kind in ELECTRICAL_SECTIONS.values()}
+    kind = None
+    for line in section(text, "electrical").splitlines():
+        if line.strip() in ELECTRICAL_SECTIONS:
+            kind = ELECTRICAL_SECTIONS[line.strip()]
+            continue
+        match = VIOLATOR.match(line)
+        if match:
+            if kind is None:
+                raise FlowError(f"violator outside a limit section: {line.strip()}")
+            pins[kind].append(match.group(1))
+        elif "VIOLATED" in line:
+            raise FlowError(f"unparsed violator line: {line.strip()}")
+    counts = last_match(r"^kt_electrical slew (\d+) capacitance (\d+) fanout (\d+)\s*$", text,
+                        "electrical violator counts")
+    for name, count in zip(("slew", "capacitance", "fanout"), counts):
+        if len(pins[name]) != int(count):
+            raise FlowError(f"{len(pins[name])} {name} violators listed, the timer counts {count}")
+    return pins
+
+
+def cmp_receivers(text):
+    receivers = re.findall(r"^kt_cmp_receiver (\S+)\s*$", text, re.MULTILINE)
+    if not receivers:
+        raise FlowError("no receiver of CMP was listed")
+    return receivers
+
+
+def electrical_count(pins, exempt):
+    """Count the violators, leaving out the slew at the CMP receivers."""
+    slew = [pin for pin in pins["slew"] if pin not in exempt]
+    return len(slew) + len(pins["capacitance"]) + len(pins["fanout"]), len(pins["slew"]) - len(slew)
+
+
+def check_constraints(text):
+    """Fail on a constraint gap, since its slack would say nothing."""
+    warnings = [line.strip() for line in section(text, "check_setup").splitlines()
+                if line.startswith("Warning")]
+    if warnings:
+        raise FlowError("constraints incomplete: " + "; ".join(warnings))
+    for line in section(text, "disabled").splitlines():
+        if "loop" in line and "constraint" not in line:
+            raise FlowError(f"the timer cut a loop that the SDC does not: {line.strip()}")
 
 
 def kept_masters(text):
@@ -96,7 +156,14 @@ def check_kept(masters):
             raise FlowError(f"{name} is {masters.get(name, 'missing')} in the routed design, not {master}")
 
 
-def run(command, log_path, environment=None):
+def read_path(folder, name):
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise FlowError(f"missing flow result {path}")
+    return path
+
+
+def run(command, log_path, environment):
     with open(log_path, "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
@@ -107,20 +174,23 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
-    for tool in ("make", "openroad", "yosys"):
+    for tool in ("make", "openroad", "yosys", "klayout"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
+    platform_dir = os.path.join(flow_home, "platforms", PLATFORM)
 
-    # start from an empty work folder
+    # start from an empty work folder with its own home
     base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
     work = os.path.join(os.path.abspath(base), "orfs")
     shutil.rmtree(work, ignore_errors=True)
-    os.makedirs(work)
+    home = os.path.join(work, "home")
+    os.makedirs(home)
+    environment = dict(os.environ, HOME=home)
 
     # run the stock flow
     progress(f"stock flow on {DESIGN}, work folder {work}")
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW_DIR}/config.mk", f"WORK_HOME={work}",
-         f"NUM_CORES={CORES}"], os.path.join(work, "flow.log"))
+         f"NUM_CORES={CORES}"], os.path.join(work, "flow.log"), environment)
 
     results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
     reports = os.path.join(work, "reports", PLATFORM, DESIGN, "base")
@@ -131,43 +201,54 @@ def main():
                                 read(os.path.join(logs, "5_2_route.log")))
     progress(f"routing DRC violations: {route_drc}")
 
+    # run the kit's DRC deck on the final GDS
+    # Density rules are left out, because they are judged on the whole chip
+    # after fill and a block of this size cannot meet them alone.
+    progress("KLayout DRC without density rules")
+    database = os.path.join(work, "drc.lyrdb")
+    drc_log = os.path.join(work, "drc.log")
+    run(["klayout", "-zz", "-rd", f"in_gds={read_path(results, '6_final.gds')}",
+         "-rd", f"report_file={database}", "-rd", "densityRules=false", "-rd", "threads=1",
+         "-r", os.path.join(platform_dir, "drc", "sg13g2_minimal.lydrc")], drc_log, environment)
+    layout_drc = layout_drc_count(read(database), read(drc_log))
+    progress(f"layout DRC violations: {layout_drc}")
+
     # time each corner alone on the final design
     figures = {}
     antenna = None
     electrical = 0
+    cmp_slew = 0
     for corner, liberty in CORNERS.items():
         progress(f"OpenSTA at the {corner} corner")
-        environment = dict(os.environ,
-                           KT_LIB=os.path.join(flow_home, "platforms", PLATFORM, "lib", liberty),
-                           KT_ODB=read_path(results, "6_final.odb"),
-                           KT_SPEF=read_path(results, "6_final.spef"),
-                           KT_SDC=os.path.join(FLOW_DIR, "kt_ctrl.sdc"))
+        corner_environment = dict(environment,
+                                  KT_LIB=os.path.join(platform_dir, "lib", liberty),
+                                  KT_ODB=read_path(results, "6_final.odb"),
+                                  KT_SPEF=read_path(results, "6_final.spef"),
+                                  KT_SDC=os.path.join(FLOW_DIR, "kt_ctrl.sdc"))
         log_path = os.path.join(work, f"sta_{corner}.log")
         run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW_DIR, "sta_corner.tcl")],
-            log_path, environment)
+            log_path, corner_environment)
         text = read(log_path)
+        check_constraints(text)
         figures[f"setup_slack_{corner}_ns"] = worst_slack(text, "max")
         figures[f"hold_slack_{corner}_ns"] = worst_slack(text, "min")
-        electrical += electrical_count(text)
+        counted, exempt = electrical_count(electrical_violators(text), cmp_receivers(text))
+        electrical += counted
+        cmp_slew = max(cmp_slew, exempt)
         antenna = antenna_count(text)
         check_kept(kept_masters(text))
 
     # print the figures
-    violations = route_drc + sum(antenna) + electrical
+    violations = route_drc + layout_drc + sum(antenna) + electrical
     print(f"route_drc = {route_drc}")
+    print(f"layout_drc = {layout_drc}")
     print(f"antenna_nets = {antenna[0]}")
     print(f"antenna_pins = {antenna[1]}")
     print(f"electrical = {electrical}")
+    print(f"cmp_slew_pins = {cmp_slew}")
     print(f"violations = {violations}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-
-
-def read_path(folder, name):
-    path = os.path.join(folder, name)
-    if not os.path.isfile(path):
-        raise FlowError(f"missing flow result {path}")
-    return path
 
 
 if __name__ == "__main__":

@@ -8,17 +8,37 @@ set_propagated_clock [all_clocks]
 read_spef $::env(KT_SPEF)
 
 # report paths, limits and exceptions
+report_checks -path_delay max -group_path_count 20 -format end
+report_checks -path_delay min -group_path_count 20 -format end
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
-report_check_types -max_slew -max_capacitance -max_fanout -violators
-report_disabled_edges
-check_setup -verbose
+report_check_types -min_pulse_width -violators
 check_antennas
+
+# check the constraints
+# A loop that the timer cut by itself shows in the disabled edges without the
+# word constraint. Loops are left out of check_setup, which lists them even
+# where the SDC cuts them.
+puts "kt_section disabled"
+report_disabled_edges
+puts "kt_section check_setup"
+check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -no_input_delay -generated_clocks
+puts "kt_section end"
+
+# print the electrical violators
+puts "kt_section electrical"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "kt_section end"
+puts "kt_electrical slew [sta::max_slew_violation_count] capacitance [sta::max_capacitance_violation_count] fanout [sta::max_fanout_violation_count]"
+
+# name the receivers of the CMP edge
+foreach pin [get_pins -of_objects [get_nets CMP] -filter "direction == input"] {
+  puts "kt_cmp_receiver [get_full_name $pin]"
+}
 
 # print the figures for the bench
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
-puts "kt_electrical slew [sta::max_slew_violation_count] capacitance [sta::max_capacitance_violation_count] fanout [sta::max_fanout_violation_count]"
 foreach name {u_pa_delay u_pb_delay} {
   set instance [[ord::get_db_block] findInst $name]
   if {$instance ne "NULL"} {

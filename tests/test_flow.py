@@ -1,0 +1,219 @@
+# Flow script parser tests
+
+import importlib.util
+import os
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("run_flow", os.path.join(ROOT, "flow", "run_flow.py"))
+flow = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(flow)
+
+ROUTE_LOG = """[INFO DRT-0199]   Number of violations = 9.
+[INFO DRT-0199]   Number of violations = 2.
+"""
+DRC_REPORT = """violation type: Short
+  srcs: net1 net2
+  bbox = ( 1, 2 ) - ( 3, 4 ) on Layer Metal2
+violation type: EOL
+  srcs: net3
+  bbox = ( 5, 6 ) - ( 7, 8 ) on Layer Metal3
+"""
+DATABASE = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <items>
+  <item>
+   <category>'M1.b'</category>
+  </item>
+  <item>
+   <category>'V1.a'</category>
+  </item>
+ </items>
+</report-database>
+"""
+DRC_LOG = "M1.b: 1\nV1.a: 1\nNumber of DRC errors: 2\n"
+
+CLEAN_SETUP = """kt_section disabled
+_15_ A Y constraint, loop
+u_pa_delay/X _15_/A constraint
+u_run_latch D Q constant D=1
+kt_section check_setup
+kt_section end
+"""
+
+ELECTRICAL = """kt_section electrical
+max slew
+
+Pin                                    Limit    Slew   Slack
+------------------------------------------------------------
+_14_/A                                  2.51   20.00  -17.49 (VIOLATED)
+_13_/B                                  2.51   20.00  -17.49 (VIOLATED)
+_14_/Y                                  2.51    2.99   -0.49 (VIOLATED)
+
+max capacitance
+
+Pin                                    Limit     Cap   Slack
+------------------------------------------------------------
+output12/X                              0.30    1.00   -0.70 (VIOLATED)
+
+kt_section end
+kt_electrical slew 3 capacitance 1 fanout 0
+kt_cmp_receiver _14_/A
+kt_cmp_receiver _13_/B
+"""
+
+
+# Routing and layout violations
+
+def test_route_drc_counts_the_last_iteration():
+    print("count two DRC entries against the last router iteration")
+    assert flow.route_drc_count(DRC_REPORT, ROUTE_LOG) == 2
+
+
+def test_route_drc_clean_report_is_empty():
+    print("an empty report and a clean router log give zero")
+    assert flow.route_drc_count("", "[INFO DRT-0199]   Number of violations = 0.\n") == 0
+
+
+def test_route_drc_disagreement_fails():
+    print("a report that disagrees with the log fails")
+    with pytest.raises(flow.FlowError):
+        flow.route_drc_count("", ROUTE_LOG)
+
+
+def test_route_drc_missing_log_line_fails():
+    print("a router log without its count fails")
+    with pytest.raises(flow.FlowError):
+        flow.route_drc_count("", "detailed routing done\n")
+
+
+def test_layout_drc_counts_markers():
+    print("count two KLayout markers that the deck's total confirms")
+    assert flow.layout_drc_count(DATABASE, DRC_LOG) == 2
+    clean = "<report-database>\n <items>\n </items>\n</report-database>\n"
+    assert flow.layout_drc_count(clean, "Number of DRC errors: 0\n") == 0
+
+
+def test_layout_drc_disagreement_or_garble_fails():
+    print("a total that disagrees, a missing total or a file that is no database fails")
+    with pytest.raises(flow.FlowError):
+        flow.layout_drc_count(DATABASE, "Number of DRC errors: 1\n")
+    with pytest.raises(flow.FlowError):
+        flow.layout_drc_count(DATABASE, "M1.b: 1\n")
+    with pytest.raises(flow.FlowError):
+        flow.layout_drc_count("", "Number of DRC errors: 0\n")
+
+
+def test_antenna_reads_nets_and_pins():
+    print("read antenna nets and pins in the right order")
+    text = "[INFO ANT-0002] Found 3 net violations.\n[INFO ANT-0001] Found 5 pin violations.\n"
+    assert flow.antenna_count(text) == (3, 5)
+
+
+def test_antenna_missing_fails():
+    print("a log without the antenna check fails")
+    with pytest.raises(flow.FlowError):
+        flow.antenna_count("[INFO ANT-0002] Found 3 net violations.\n")
+
+
+# Slack
+
+def test_worst_slack_picks_setup_and_hold():
+    print("read setup and hold slack of opposite sign")
+    text = "worst slack max 97.1504\nworst slack min -0.2386\n"
+    assert flow.worst_slack(text, "max") == pytest.approx(97.1504)
+    assert flow.worst_slack(text, "min") == pytest.approx(-0.2386)
+    swapped = "worst slack min 97.1504\nworst slack max -0.2386\n"
+    assert flow.worst_slack(swapped, "max") == pytest.approx(-0.2386)
+    assert flow.worst_slack(swapped, "min") == pytest.approx(97.1504)
+
+
+@pytest.mark.parametrize("text, path_delay", [
+    ("worst slack max INF\n", "max"),
+    ("worst slack max 1e+30\n", "max"),
+    ("worst slack max 1.0\n", "min"),
+    ("worst slack max 1.0\nworst slack max 2.0\n", "max"),
+    ("worst slack min -\n", "min"),
+])
+def test_worst_slack_unusable_fails(text, path_delay):
+    print(f"an infinite, missing, repeated or garbled {path_delay} slack fails: {text.strip()!r}")
+    with pytest.raises(flow.FlowError):
+        flow.worst_slack(text, path_delay)
+
+
+# Constraints
+
+def test_constraints_clean_pass():
+    print("a loop cut by the SDC and an empty check_setup pass")
+    flow.check_constraints(CLEAN_SETUP)
+
+
+def test_constraints_warning_fails():
+    print("a check_setup warning fails")
+    text = CLEAN_SETUP.replace("kt_section end", "Warning: There is 1 unclocked register/latch pin.\n"
+                               "  u_run_latch/GATE\nkt_section end")
+    with pytest.raises(flow.FlowError, match="unclocked"):
+        flow.check_constraints(text)
+
+
+def test_constraints_loop_cut_by_timer_fails():
+    print("a loop that the timer cut by itself fails")
+    text = CLEAN_SETUP.replace("_15_ A Y constraint, loop", "_15_ A Y loop")
+    with pytest.raises(flow.FlowError, match="loop"):
+        flow.check_constraints(text)
+
+
+def test_constraints_missing_section_fails():
+    print("a log without the check_setup section fails")
+    with pytest.raises(flow.FlowError):
+        flow.check_constraints("kt_section disabled\nkt_section end\n")
+
+
+# Electrical checks
+
+def test_electrical_lists_each_limit():
+    print("list slew and capacitance violators under their own limit")
+    pins = flow.electrical_violators(ELECTRICAL)
+    assert pins == {"slew": ["_14_/A", "_13_/B", "_14_/Y"], "capacitance": ["output12/X"], "fanout": []}
+
+
+def test_electrical_leaves_out_only_cmp_slew():
+    print("only the slew at the CMP receivers is left out of the count")
+    pins = flow.electrical_violators(ELECTRICAL)
+    assert flow.electrical_count(pins, flow.cmp_receivers(ELECTRICAL)) == (2, 2)
+    assert flow.electrical_count(pins, []) == (4, 0)
+    pins["capacitance"].append("_14_/A")
+    assert flow.electrical_count(pins, ["_14_/A"]) == (4, 1)
+
+
+def test_electrical_count_mismatch_fails():
+    print("a list that disagrees with the timer's count fails")
+    with pytest.raises(flow.FlowError, match="slew"):
+        flow.electrical_violators(ELECTRICAL.replace("slew 3", "slew 4"))
+
+
+def test_electrical_garbled_fails():
+    print("a garbled violator line or count line fails")
+    with pytest.raises(flow.FlowError):
+        flow.electrical_violators(ELECTRICAL.replace("2.51    2.99", "2.51    n/a"))
+    with pytest.raises(flow.FlowError):
+        flow.electrical_violators(ELECTRICAL.replace("slew 3 capacitance", "slew three capacitance"))
+
+
+def test_cmp_receivers_missing_fails():
+    print("a log that names no CMP receiver fails")
+    with pytest.raises(flow.FlowError):
+        flow.cmp_receivers(ELECTRICAL.replace("kt_cmp_receiver", "receiver"))
+
+
+# Kept cells
+
+def test_kept_cells_must_keep_their_master():
+    print("the delay cells must be present on the delay master")
+    good = "kt_cell u_pa_delay sg13g2_dlygate4sd3_1\nkt_cell u_pb_delay sg13g2_dlygate4sd3_1\n"
+    flow.check_kept(flow.kept_masters(good))
+    with pytest.raises(flow.FlowError):
+        flow.check_kept(flow.kept_masters("kt_cell u_pa_delay sg13g2_dlygate4sd3_1\n"))
+    with pytest.raises(flow.FlowError):
+        flow.check_kept(flow.kept_masters(good.replace("dlygate4sd3_1\nkt_cell u_pb", "buf_1\nkt_cell u_pb")))
