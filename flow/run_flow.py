@@ -25,6 +25,7 @@ KEPT_CELLS = {
 }
 
 ELECTRICAL_SECTIONS = {"max slew": "slew", "max capacitance": "capacitance", "max fanout": "fanout"}
+PULSE = re.compile(r"^(\S+) \((?:high|low)\)\s+\d+\.\d+\s+\d+\.\d+\s+(-?\d+\.\d+) \((MET|VIOLATED)\)\s*$")
 VIOLATOR = re.compile(r"^(\S+)\s+-?\d+(?:\.\d+)?\s+-?\d+(?:\.\d+)?\s+-?\d+(?:\.\d+)?\s+\(VIOLATED\)\s*$")
 
 
@@ -120,6 +121,23 @@ def electrical_violators(text):
         if len(pins[name]) != int(count):
             raise FlowError(f"{len(pins[name])} {name} violators listed, the timer counts {count}")
     return pins
+
+
+def pulse_widths(text):
+    """Return the number of pulse width violators and the worst slack."""
+    slacks = []
+    violators = 0
+    for line in section(text, "pulse").splitlines():
+        if not line.strip() or line.startswith("---") or line.split()[0] in ("Pin", "Required"):
+            continue
+        match = PULSE.match(line)
+        if not match:
+            raise FlowError(f"unparsed pulse width line: {line.strip()}")
+        slacks.append(float(match.group(2)))
+        violators += match.group(3) == "VIOLATED"
+    if not slacks:
+        raise FlowError("no pulse width was checked")
+    return violators, min(slacks)
 
 
 def cmp_receivers(text):
@@ -218,6 +236,7 @@ def main():
     antenna = None
     electrical = 0
     cmp_slew = 0
+    pulse = 0
     for corner, liberty in CORNERS.items():
         progress(f"OpenSTA at the {corner} corner")
         corner_environment = dict(environment,
@@ -238,14 +257,22 @@ def main():
         antenna = antenna_count(text)
         check_kept(kept_masters(text))
 
+        # check pulse widths in a session of their own
+        log_path = os.path.join(work, f"pulse_{corner}.log")
+        run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW_DIR, "sta_pulse.tcl")],
+            log_path, corner_environment)
+        violators, figures[f"pulse_slack_{corner}_ns"] = pulse_widths(read(log_path))
+        pulse += violators
+
     # print the figures
-    violations = route_drc + layout_drc + sum(antenna) + electrical
+    violations = route_drc + layout_drc + sum(antenna) + electrical + pulse
     print(f"route_drc = {route_drc}")
     print(f"layout_drc = {layout_drc}")
     print(f"antenna_nets = {antenna[0]}")
     print(f"antenna_pins = {antenna[1]}")
     print(f"electrical = {electrical}")
     print(f"cmp_slew_pins = {cmp_slew}")
+    print(f"pulse_width = {pulse}")
     print(f"violations = {violations}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

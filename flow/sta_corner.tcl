@@ -12,7 +12,6 @@ report_checks -path_delay max -group_path_count 20 -format end
 report_checks -path_delay min -group_path_count 20 -format end
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
-report_check_types -min_pulse_width -violators
 check_antennas
 
 # check the constraints

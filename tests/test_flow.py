@@ -63,6 +63,17 @@ kt_cmp_receiver _14_/A
 kt_cmp_receiver _13_/B
 """
 
+PULSE = """kt_section pulse
+                                      Required    Actual
+Pin                                      Width     Width     Slack
+------------------------------------------------------------------
+u_run_latch/RESET_B (low)               2.2171 15249.4102 15247.1924 (MET)
+u_clk_enable/GATE_N (low)               2.5840    1.2000   -1.3840 (VIOLATED)
+g_count[0].u_count/CLK (high)           0.0593 15249.5586 15249.4990 (MET)
+
+kt_section end
+"""
+
 
 # Routing and layout violations
 
@@ -199,6 +210,24 @@ def test_electrical_garbled_fails():
         flow.electrical_violators(ELECTRICAL.replace("2.51    2.99", "2.51    n/a"))
     with pytest.raises(flow.FlowError):
         flow.electrical_violators(ELECTRICAL.replace("slew 3 capacitance", "slew three capacitance"))
+
+
+def test_pulse_widths_count_and_worst():
+    print("count one pulse width violator and pick the worst slack in either order")
+    assert flow.pulse_widths(PULSE) == (1, pytest.approx(-1.384))
+    lines = PULSE.splitlines(keepends=True)
+    reordered = "".join(lines[:4] + [lines[6], lines[5], lines[4]] + lines[7:])
+    assert flow.pulse_widths(reordered) == (1, pytest.approx(-1.384))
+    clean = PULSE.replace("    1.2000   -1.3840 (VIOLATED)", "   99.2000   96.6160 (MET)")
+    assert flow.pulse_widths(clean) == (0, pytest.approx(96.616))
+
+
+def test_pulse_widths_empty_or_garbled_fails():
+    print("a report without checks or with a garbled line fails")
+    with pytest.raises(flow.FlowError, match="no pulse"):
+        flow.pulse_widths("kt_section pulse\n\nkt_section end\n")
+    with pytest.raises(flow.FlowError, match="unparsed"):
+        flow.pulse_widths(PULSE.replace("-1.3840", "-"))
 
 
 def test_cmp_receivers_missing_fails():

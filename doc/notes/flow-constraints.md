@@ -19,3 +19,5 @@ The SDC now constrains each input as what it is:
 | BGOOD, TRIM6 to TRIM0 | input delay 0 against both edges of cmp, so a change settles within 100 ns; no hold check |
 
 The output delay is set against both edges of cmp, so every output must settle within 100 ns of the edge that moves it. The break-before-make loop is cut in the SDC at the pa_delayed input of the PB gate. The bench now stops with an error when check_setup reports a warning or when the timer cuts a loop itself, because the slack of a design with a constraint gap says nothing.
+
+OpenSTA reports no pulse width check on a clock that a path exception starts from, and the crossing bounds start from both clocks. The bench therefore checks pulse widths in a second OpenSTA session (flow/sta_pulse.tcl) that reads the same SDC without its path exceptions, which no pulse width check depends on. Its violators count in flow.violations, and the worst pulse width slack at each corner is printed.
