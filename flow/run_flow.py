@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+# Stock OpenROAD flow on kt_ctrl
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+FLOW_DIR = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(FLOW_DIR)
+PLATFORM = "ihp-sg13g2"
+DESIGN = "kt_ctrl"
+CORES = "2"
+
+CORNERS = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+# Instances that must reach the routed design on these masters.
+KEPT_CELLS = {
+    "u_pa_delay": "sg13g2_dlygate4sd3_1",
+    "u_pb_delay": "sg13g2_dlygate4sd3_1",
+}
+
+ELECTRICAL_SECTIONS = {"max slew": "slew", "max capacitance": "capacitance", "max fanout": "fanout"}
+PULSE = re.compile(r"^(\S+) \((?:high|low)\)\s+\d+\.\d+\s+\d+\.\d+\s+(-?\d+\.\d+) \((MET|VIOLATED)\)\s*$")
+VIOLATOR = re.compile(r"^(\S+)\s+-?\d+(?:\.\d+)?\s+-?\d+(?:\.\d+)?\s+-?\d+(?:\.\d+)?\s+\(VIOLATED\)\s*$")
+
+
+class FlowError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"run_flow: {message}", file=sys.stderr, flush=True)
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise FlowError(f"missing report {path}")
+    with open(path, errors="replace") as handle:
+        return handle.read()
+
+
+def last_match(pattern, text, what):
+    matches = re.findall(pattern, text, re.MULTILINE)
+    if not matches:
+        raise FlowError(f"no line with {what}")
+    return matches[-1]
+
+
+def section(text, name):
+    """Return the lines between 'kt_section NAME' and the next marker."""
+    match = re.search(rf"^kt_section {name}\n(.*?)^kt_section ", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise FlowError(f"no {name} section in the timing log")
+    return match.group(1)
+
+
+def route_drc_count(report, log):
+    """Count the violations in the router's DRC report and check the log agrees."""
+    from_report = len(re.findall(r"^\s*violation type", report, re.MULTILINE))
+    from_log = int(last_match(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log,
+                              "the router's violation count"))
+    if from_report != from_log:
+        raise FlowError(f"DRC report lists {from_report} violations, the router log {from_log}")
+    return from_report
+
+
+def layout_drc_count(database, log):
+    """Count the KLayout DRC markers and check the deck's own total agrees."""
+    if "<report-database>" not in database:
+        raise FlowError("the KLayout DRC report is not a report database")
+    from_database = len(re.findall(r"<item>", database))
+    from_log = int(last_match(r"^Number of DRC errors: (\d+)\s*$", log, "the DRC error total"))
+    if from_database != from_log:
+        raise FlowError(f"DRC database holds {from_database} markers, the deck counted {from_log}")
+    return from_database
+
+
+def antenna_count(text):
+    nets = int(last_match(r"\[INFO ANT-0002\] Found (\d+) net violations", text, "antenna net violations"))
+    pins = int(last_match(r"\[INFO ANT-0001\] Found (\d+) pin violations", text, "antenna pin violations"))
+    return nets, pins
+
+
+def worst_slack(text, path_delay):
+    """Read 'worst slack max|min VALUE' from report_worst_slack."""
+    found = re.findall(rf"^worst slack {path_delay} (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"expected one worst {path_delay} slack, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise FlowError(f"worst {path_delay} slack is not a number: {found[0]}") from error
+    if abs(value) > 1e6:
+        raise FlowError(f"worst {path_delay} slack {value} means no path was timed")
+    return value
+
+
+def electrical_violators(text):
+    """List the violating pins of each limit, checked against the timer's own counts."""
+    pins = {kind: [] for kind in ELECTRICAL_SECTIONS.values()}
+    kind = None
+    for line in section(text, "electrical").splitlines():
+        if line.strip() in ELECTRICAL_SECTIONS:
+            kind = ELECTRICAL_SECTIONS[line.strip()]
+            continue
+        match = VIOLATOR.match(line)
+        if match:
+            if kind is None:
+                raise FlowError(f"violator outside a limit section: {line.strip()}")
+            pins[kind].append(match.group(1))
+        elif "VIOLATED" in line:
+            raise FlowError(f"unparsed violator line: {line.strip()}")
+    counts = last_match(r"^kt_electrical slew (\d+) capacitance (\d+) fanout (\d+)\s*$", text,
+                        "electrical violator counts")
+    for name, count in zip(("slew", "capacitance", "fanout"), counts):
+        if len(pins[name]) != int(count):
+            raise FlowError(f"{len(pins[name])} {name} violators listed, the timer counts {count}")
+    return pins
+
+
+def pulse_widths(text):
+    """Return the number of pulse width violators and the worst slack."""
+    slacks = []
+    violators = 0
+    for line in section(text, "pulse").splitlines():
+        if not line.strip() or line.startswith("---") or line.split()[0] in ("Pin", "Required"):
+            continue
+        match = PULSE.match(line)
+        if not match:
+            raise FlowError(f"unparsed pulse width line: {line.strip()}")
+        slacks.append(float(match.group(2)))
+        violators += match.group(3) == "VIOLATED"
+    if not slacks:
+        raise FlowError("no pulse width was checked")
+    return violators, min(slacks)
+
+
+def cmp_receivers(text):
+    receivers = re.findall(r"^kt_cmp_receiver (\S+)\s*$", text, re.MULTILINE)
+    if not receivers:
+        raise FlowError("no receiver of CMP was listed")
+    return receivers
+
+
+def electrical_count(pins, exempt):
+    """Count the violators, leaving out the slew at the CMP receivers."""
+    slew = [pin for pin in pins["slew"] if pin not in exempt]
+    return len(slew) + len(pins["capacitance"]) + len(pins["fanout"]), len(pins["slew"]) - len(slew)
+
+
+def check_constraints(text):
+    """Fail on a constraint gap, since its slack would say nothing."""
+    warnings = [line.strip() for line in section(text, "check_setup").splitlines()
+                if line.startswith("Warning")]
+    if warnings:
+        raise FlowError("constraints incomplete: " + "; ".join(warnings))
+    for line in section(text, "disabled").splitlines():
+        if "loop" in line and "constraint" not in line:
+            raise FlowError(f"the timer cut a loop that the SDC does not: {line.strip()}")
+
+
+def kept_masters(text):
+    return dict(re.findall(r"^kt_cell (\S+) (\S+)\s*$", text, re.MULTILINE))
+
+
+def check_kept(masters):
+    for name, master in KEPT_CELLS.items():
+        if masters.get(name) != master:
+            raise FlowError(f"{name} is {masters.get(name, 'missing')} in the routed design, not {master}")
+
+
+def read_path(folder, name):
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise FlowError(f"missing flow result {path}")
+    return path
+
+
+def run(command, log_path, environment):
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    if result.returncode != 0:
+        raise FlowError(f"{command[0]} failed with exit {result.returncode}, see {log_path}")
+
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    for tool in ("make", "openroad", "yosys", "klayout"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+    platform_dir = os.path.join(flow_home, "platforms", PLATFORM)
+
+    # start from an empty work folder with its own home
+    base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
+    work = os.path.join(os.path.abspath(base), "orfs")
+    shutil.rmtree(work, ignore_errors=True)
+    home = os.path.join(work, "home")
+    os.makedirs(home)
+    environment = dict(os.environ, HOME=home)
+
+    # run the stock flow
+    progress(f"stock flow on {DESIGN}, work folder {work}")
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW_DIR}/config.mk", f"WORK_HOME={work}",
+         f"NUM_CORES={CORES}"], os.path.join(work, "flow.log"), environment)
+
+    results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
+    reports = os.path.join(work, "reports", PLATFORM, DESIGN, "base")
+    logs = os.path.join(work, "logs", PLATFORM, DESIGN, "base")
+
+    # read routing violations
+    route_drc = route_drc_count(read(os.path.join(reports, "5_route_drc.rpt")),
+                                read(os.path.join(logs, "5_2_route.log")))
+    progress(f"routing DRC violations: {route_drc}")
+
+    # run the kit's DRC deck on the final GDS
+    # Density rules are left out, because they are judged on the whole chip
+    # after fill and a block of this size cannot meet them alone.
+    progress("KLayout DRC without density rules")
+    database = os.path.join(work, "drc.lyrdb")
+    drc_log = os.path.join(work, "drc.log")
+    run(["klayout", "-zz", "-rd", f"in_gds={read_path(results, '6_final.gds')}",
+         "-rd", f"report_file={database}", "-rd", "densityRules=false", "-rd", "threads=1",
+         "-r", os.path.join(platform_dir, "drc", "sg13g2_minimal.lydrc")], drc_log, environment)
+    layout_drc = layout_drc_count(read(database), read(drc_log))
+    progress(f"layout DRC violations: {layout_drc}")
+
+    # time each corner alone on the final design
+    figures = {}
+    antenna = None
+    electrical = 0
+    cmp_slew = 0
+    pulse = 0
+    for corner, liberty in CORNERS.items():
+        progress(f"OpenSTA at the {corner} corner")
+        corner_environment = dict(environment,
+                                  KT_LIB=os.path.join(platform_dir, "lib", liberty),
+                                  KT_ODB=read_path(results, "6_final.odb"),
+                                  KT_SPEF=read_path(results, "6_final.spef"),
+                                  KT_SDC=os.path.join(FLOW_DIR, "kt_ctrl.sdc"))
+        log_path = os.path.join(work, f"sta_{corner}.log")
+        run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW_DIR, "sta_corner.tcl")],
+            log_path, corner_environment)
+        text = read(log_path)
+        check_constraints(text)
+        figures[f"setup_slack_{corner}_ns"] = worst_slack(text, "max")
+        figures[f"hold_slack_{corner}_ns"] = worst_slack(text, "min")
+        counted, exempt = electrical_count(electrical_violators(text), cmp_receivers(text))
+        electrical += counted
+        cmp_slew = max(cmp_slew, exempt)
+        antenna = antenna_count(text)
+        check_kept(kept_masters(text))
+
+        # check pulse widths in a session of their own
+        log_path = os.path.join(work, f"pulse_{corner}.log")
+        run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW_DIR, "sta_pulse.tcl")],
+            log_path, corner_environment)
+        violators, figures[f"pulse_slack_{corner}_ns"] = pulse_widths(read(log_path))
+        pulse += violators
+
+    # print the figures
+    violations = route_drc + layout_drc + sum(antenna) + electrical + pulse
+    print(f"route_drc = {route_drc}")
+    print(f"layout_drc = {layout_drc}")
+    print(f"antenna_nets = {antenna[0]}")
+    print(f"antenna_pins = {antenna[1]}")
+    print(f"electrical = {electrical}")
+    print(f"cmp_slew_pins = {cmp_slew}")
+    print(f"pulse_width = {pulse}")
+    print(f"violations = {violations}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"run_flow: error: {error}", file=sys.stderr)
+        sys.exit(1)
