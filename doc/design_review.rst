@@ -36,17 +36,17 @@ The plan of KOHO-TICK was reviewed once before design work, against the specific
      - With RDY after 32 periods and CLK gated by RDY, the first whole CLK period ends near period 37 against the 20-period start-up limit.
      - serious
      - CLK runs from the first phase after enable, RDY rises after 16 periods, and start-up is counted on CLK.
-     - startup bench (``startup`` row) on CLK; the RDY count is pending with the ready counter
+     - startup bench (``startup`` row) on CLK at every corner, and the logic testbench (``logic_bench`` row), which checks that RDY rises at the CLK rise that ends the 16th period and never before
    * - DR6
      - A supply ramp with EN tied high powers the ready counter up in an arbitrary state, so RDY can read 1 at once.
      - minor
      - BGOOD from the bias holds the logic's state in reset until the bias current flows.
-     - supply-ramp case of the bias bench; the logic reset test is pending
+     - supply-ramp case of the bias bench, the logic testbench's supply ramp with EN high (RDY low until BGOOD), and the reset test (``logic_reset`` row) from power-up with EN low and with EN high
    * - DR7
      - EN falls 10 ns into phase B and CLK carries a 10 ns runt that can split the counter it drives.
      - minor
      - RUN waits for the end of phase B before it stops the core, and the clock gate is reset by RUN, not by EN.
-     - pending: the logic bench and an EN-toggle case on transistors
+     - logic testbench (EN falls in phase A and in phase B, no CLK pulse shorter than a phase) and the entoggle bench on transistors at every corner (``en_toggle`` row, EN falls 10 ns into phase B)
    * - DR8
      - The R range was stated as 5.3 to 8.6 MOhm, but rho cubed gives 8.7 MOhm.
      - minor
