@@ -21,11 +21,13 @@ RESISTOR_TOLERANCE = 0.1
 
 LEVEL_SPAN = 0.03
 LEVEL_OPS = 14
-LEVEL_WINDOW = 0.05
+LEVEL_WINDOW = 0.15
+SEED_LEVEL = 0.3
 VBP_TOLERANCE = 0.01
+LOAD_TOLERANCE = 0.05
 STARTED_VR = 0.1
 
-# bias nodes whose first good operating point seeds every later one
+# bias nodes whose first operating point seeds the mirror deck
 CORE_NODES = ("vbp", "xbias.ng", "iref")
 COMPARATOR_NODES = ("vbp_cmp", "xbias_cmp.ng", "iref_cmp")
 
@@ -67,8 +69,8 @@ def parse_values(text, names):
     return values
 
 
-def parse_raw(blob):
-    """Names and values of a binary ngspice raw file with real data."""
+def parse_raw(blob, plot="Noise Spectral Density Curves"):
+    """Names and values of one plot of real data in a binary ngspice raw file."""
     marker = b"Binary:\n"
     if marker not in blob:
         raise BenchError("raw file has no binary section")
@@ -78,8 +80,8 @@ def parse_raw(blob):
     for line in head:
         key, _, value = line.partition(":")
         fields[key.strip()] = value.strip()
-    if fields.get("Plotname") != "Noise Spectral Density Curves":
-        raise BenchError(f"raw file holds {fields.get('Plotname')!r}, not noise spectra")
+    if fields.get("Plotname") != plot:
+        raise BenchError(f"raw file holds {fields.get('Plotname')!r}, not {plot!r}")
     if fields.get("Flags") != "real":
         raise BenchError(f"raw file flags are {fields.get('Flags')!r}, not real")
     try:
@@ -259,10 +261,10 @@ echo "rhigh_v = $&v(nhigh)"
 alter ippd dc = 0
 alter ihigh dc = 0
 noise v(nppd) ippd dec 5 1k 10k
-setplot noise1
+setplot previous
 wrdata noise_rppd.dat onoise_spectrum
 noise v(nhigh) ihigh dec 5 1k 10k
-setplot noise3
+setplot previous
 wrdata noise_rhigh.dat onoise_spectrum
 .endc
 .end
@@ -324,7 +326,7 @@ write mirror_difference.raw
 """
 
 
-def decision_circuit(environment, level):
+def decision_circuit(environment, level, hints):
     """Phase A at its decision: C1 through S1 on INP, R through S2 on INN, C2 held by S6."""
     return f"""{header(environment)}
 {core(environment)}
@@ -354,12 +356,12 @@ cw_cmp cmp 0 2f
 vramp ramp 0 dc {level:.9f} ac 1
 xsource ramp c1 0 rppd w=0.5u l=19u b=0
 iprobe 0 c1 dc 0 ac 0
-{nodesets(environment, CORE_NODES + COMPARATOR_NODES)}"""
+{hints}"""
 
 
-def level_deck(environment, level):
+def level_deck(environment, level, hints, name):
     return f"""* comparator at one ramp level
-{decision_circuit(environment, level)}
+{decision_circuit(environment, level, hints)}
 .control
 op
 echo "vr = $&v(r)"
@@ -370,14 +372,15 @@ echo "ng = $&v(xbias.ng)"
 echo "ng_cmp = $&v(xbias_cmp.ng)"
 echo "iref = $&v(iref)"
 echo "iref_cmp = $&v(iref_cmp)"
+write {name}.raw
 .endc
 .end
 """
 
 
-def decision_deck(environment, level):
+def decision_deck(environment, level, hints):
     return f"""* comparator decision noise
-{decision_circuit(environment, level)}
+{decision_circuit(environment, level, hints)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -492,39 +495,56 @@ def check_bias(values):
         raise BenchError(f"VBP {values['vbp']:.4f} V and the comparator's VBP {values['vbp_cmp']:.4f} V differ")
 
 
-def output_at(environment, level, count):
-    text = run_deck(environment["directory"], f"level_{count}", level_deck(environment, level))
+def operating_point(environment, level, hints, count):
+    """Comparator output against half the supply at one level, and nodesets from its solution."""
+    name = f"level_{count}"
+    text = run_deck(environment["directory"], name, level_deck(environment, level, hints, name))
     echoed = ["vbp", "ng", "iref", "vbp_cmp", "ng_cmp", "iref_cmp"]
     values = parse_values(text, ["vr", "vout"] + echoed)
     check_bias(values)
     if values["vr"] < STARTED_VR:
-        raise BenchError(f"V_R is {values['vr'] * 1e3:.1f} mV at a level of {level * 1e3:.1f} mV, so the bias has not started")
-    if "seed" not in environment:
-        environment["seed"] = {node: values[name] for node, name in zip(CORE_NODES + COMPARATOR_NODES, echoed)}
-    return values["vout"] - environment["vdd"] / 2, values["vr"]
+        raise BenchError(f"V_R is {values['vr'] * 1e3:.1f} mV at {level * 1e3:.2f} mV, so the bias has not started")
+    environment.setdefault("seed", {node: values[key] for node, key in zip(CORE_NODES + COMPARATOR_NODES, echoed)})
+    names, data = parse_raw(read_file(environment["directory"], f"{name}.raw"), "Operating Point")
+    return values["vout"] - environment["vdd"] / 2, values["vr"], node_hints(names, data[0])
+
+
+def node_hints(names, values):
+    """Nodesets of every node voltage of a solution."""
+    lines = [f".nodeset {name}={value:.9g}" for name, value in zip(names, values)
+             if name.startswith("v(") and name.endswith(")") and "#" not in name]
+    if not lines:
+        raise BenchError("the operating point holds no node voltages")
+    return "\n".join(lines)
 
 
 def find_level(environment):
-    """Ramp level at which the comparator output sits at half the supply, by a bracketed secant."""
-    count = 0
-    _, vr = output_at(environment, 0.3, count)
+    """Ramp level at which the comparator output sits at half the supply, and nodesets for it.
+
+    Each operating point starts from the solution at the nearest level found so far, because
+    a lone operating point near the trip level can fail at ss_cold. A DC sweep is no way
+    round that: it carries V_R about 1.7 mV away from the operating point's solution."""
+    solved = {}
+    _, vr, solved[SEED_LEVEL] = operating_point(environment, SEED_LEVEL, "", 0)
+
+    def measure(level, count):
+        nearest = min(solved, key=lambda known: abs(known - level))
+        error, _, solved[level] = operating_point(environment, level, solved[nearest], count)
+        return error
+
     low, high = vr - LEVEL_SPAN, vr + LEVEL_SPAN
-    count += 1
-    error_low, _ = output_at(environment, low, count)
-    count += 1
-    error_high, _ = output_at(environment, high, count)
+    error_low, error_high = measure(low, 1), measure(high, 2)
     if error_low * error_high > 0:
         raise BenchError(f"the output does not cross half the supply between {low:.4f} V and {high:.4f} V")
     tolerance = LEVEL_WINDOW * environment["vdd"]
 
     # Illinois steps, halving the weight of an end that stays
     kept = 0
-    while count < LEVEL_OPS - 1:
+    for count in range(3, LEVEL_OPS):
         level = (low * error_high - high * error_low) / (error_high - error_low)
-        count += 1
-        error, _ = output_at(environment, level, count)
+        error = measure(level, count)
         if abs(error) < tolerance:
-            return level, count + 1
+            return level, solved[level]
         if error * error_low > 0:
             low, error_low = level, error
             error_high = error_high / 2 if kept < 0 else error_high
@@ -537,10 +557,12 @@ def find_level(environment):
 
 
 def mirror_noise(environment):
-    """Own and common current noise of one mirror branch, and the bias share, as spectra."""
+    """Own and common current noise spectra of one mirror branch, and how far the bias cancels."""
     directory = environment["directory"]
     text = run_deck(directory, "mirror", mirror_deck(environment))
     values = parse_values(text, ["vr", "vc1", "ic1"])
+    if abs(values["vc1"] / values["vr"] - 1) > LOAD_TOLERANCE:
+        raise BenchError(f"the charging branch's load sits at {values['vc1']:.4f} V against V_R {values['vr']:.4f} V")
     frequency, _, same = read_spectra(directory, "mirror_same.raw")
     other, _, difference = read_spectra(directory, "mirror_difference.raw")
     if len(other) != len(frequency):
@@ -554,10 +576,7 @@ def mirror_noise(environment):
         "frequency": frequency,
         "own": own / impedance,
         "common": common / impedance,
-        "bias": bias_same / impedance,
         "bias_rejection": math.sqrt(band_power(frequency, bias_difference) / max(band_power(frequency, bias_same), 1e-300)),
-        "vr": values["vr"],
-        "vc1": values["vc1"],
     }
 
 
@@ -567,18 +586,18 @@ def main():
     directory = environment["directory"]
     progress(f"estimate from .noise at {environment['temp']:g} C and {environment['vdd']:g} V, code 53")
 
-    # resistor noise check
+    # check the resistors' noise
     ratios = check_resistors(environment, kelvin)
 
-    # trip level, whose first operating point seeds the others
-    level, operating_points = find_level(environment)
-    progress(f"comparator trips at {level * 1e3:.3f} mV after {operating_points} operating points")
+    # find the trip level
+    level, hints = find_level(environment)
+    progress(f"comparator trips at {level * 1e3:.3f} mV")
 
-    # mirror branches: own noise against the gate line that R and C share
+    # split the mirror noise into own and shared parts
     mirrors = mirror_noise(environment)
 
-    # comparator decision
-    text = run_deck(directory, "decision", decision_deck(environment, level))
+    # linearise the decision
+    text = run_deck(directory, "decision", decision_deck(environment, level, hints))
     decision = parse_values(text, ["vr", "vout", "vbp", "vbp_cmp", "ic1", "node"])
     check_bias(decision)
     frequency, total, groups = read_spectra(directory, "decision.raw")
@@ -593,7 +612,7 @@ def main():
     progress(f"V_R {decision['vr'] * 1e3:.1f} mV, IC1 {current * 1e9:.2f} nA, C1 node {capacitance * 1e12:.3f} pF, "
              f"phase {phase * 1e6:.2f} us, gain {gain:.1f}")
 
-    # input-referred spectra of each source
+    # refer every source to the ramp
     zero = np.zeros_like(frequency)
     referred = {name: spectrum / gain ** 2 for name, spectrum in groups.items()}
     mirror_total = mirrors["own"] + mirrors["common"]
