@@ -16,6 +16,12 @@ CONFIG = "signoff/koho_tick.toml"
 OUTPUT = "doc/curves.csv"
 WORKERS = int(os.environ.get("CURVES_WORKERS", "6"))
 
+# figure that each bench must have printed, whatever its exit status
+NEEDED = {"osc": "freq_khz", "startup": "periods"}
+
+# read the run folders of an earlier run instead of simulating again
+FROM_RUNS = "--from-runs" in sys.argv[1:]
+
 # Trimmed codes at 27 C and 1.2 V, from the trim search of the results run
 TRIMMED = {"tt": 53, "ss_cold": 13, "ff_hot": 98}
 CORNER_TEMP = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
@@ -122,14 +128,20 @@ def startup_periods(folder):
 def run_case(case):
     name = case_name(case)
     out = os.path.join("build", "curves", name)
-    progress(f"{name} started")
-    result = subprocess.run(command(case, out), capture_output=True, text=True)
-    if result.returncode != 0:
-        progress(f"{name} failed: signoff sim exited with {result.returncode}")
-        return case, None, f"signoff sim exited with {result.returncode}"
+    if FROM_RUNS:
+        progress(f"{name} read from {out}")
+    else:
+        progress(f"{name} started")
+        result = subprocess.run(command(case, out), capture_output=True, text=True)
+        # A row judged away from its own condition (the typical current at 70 C,
+        # say) makes signoff sim exit 1; the bench's figures still stand.
+        if result.returncode != 0:
+            progress(f"{name}: signoff sim exited with {result.returncode}, a row missed at this condition")
     try:
         folder = run_folder(out, case[0])
         values = figures(log_text(folder))
+        if case[0] in NEEDED and NEEDED[case[0]] not in values:
+            raise CurveError(f"the {case[0]} bench printed no {NEEDED[case[0]]}")
         if case[0] == "trimdac":
             values["law"] = trim_law(folder)
         if case[0] == "startup":
