@@ -25,6 +25,8 @@ module kt_osc (
   real tc_c = 0.0;
   real i_r = 40.0e-9;
   real tc_i_r = 3.3e-3;
+  real v_r_shift = 0.0;       // resistor node at the decisions, relative to I_R * R
+  real tc_v_r_shift = 0.0;
   real ratio = 1.0;           // I_C / I_R with the ramp at 0 V
   real tc_ratio = 0.0;
   real ic_slope = 0.0;        // relative change of I_C per volt on the ramp
@@ -124,6 +126,8 @@ module kt_osc (
     else if (name == "tc_c") tc_c = value;
     else if (name == "i_r") i_r = value;
     else if (name == "tc_i_r") tc_i_r = value;
+    else if (name == "v_r_shift") v_r_shift = value;
+    else if (name == "tc_v_r_shift") tc_v_r_shift = value;
     else if (name == "ratio") ratio = value;
     else if (name == "tc_ratio") tc_ratio = value;
     else if (name == "ic_slope") ic_slope = value;
@@ -150,7 +154,8 @@ module kt_osc (
     capacitance = (c_base + c_lsb * (B0 + 2 * B1 + 4 * B2 + 8 * B3 + 16 * B4)) * (1.0 + tc_c * warm);
     current_r = i_r * (1.0 + tc_i_r * warm);
     current_c = current_r * ratio * (1.0 + tc_ratio * warm);
-    level = current_r * resistance + (phase_b ? -1.0 : 1.0) * (v_os + tc_v_os * warm);
+    level = current_r * resistance * (1.0 + v_r_shift + tc_v_r_shift * warm)
+          + (phase_b ? -1.0 : 1.0) * (v_os + tc_v_os * warm);
     start = current_c * r_on * (1.0 + tc_r_on * warm);
     slope = ic_slope;
     if (slope * slope * level * level < 1.0e-12)
