@@ -38,7 +38,7 @@ module kt_period_tb;
     end
   end
 
-  // give up after 200 us a period beyond the bias start
+  // give up after 200 us and 200 us more for each rising edge
   initial begin
     #(1000.0 * (200.0 + 200.0 * rises));
     $fatal(1, "kt_period_tb: %0d of %0d rising edges", count, rises);

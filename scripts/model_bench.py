@@ -27,7 +27,7 @@ STEADY_US = osc_bench.STEADY_US
 TEMP_STEP = 20.0
 TEMP_HIGHEST = 70.0
 
-# node run: release C1, swap to phase B, then ramp C1 again at another fine code
+# node run: phases A0, B1 and A2 at the code, then B3 with C2 at another fine code
 SETTLE_US = 5.0
 HALF_US = 30.0
 EDGE_NS = 2.0
@@ -37,7 +37,7 @@ SWAP_DELAY_NS = 2.0
 SWAP_MARGIN_NS = 300.0
 GAP_NS = 5.0
 
-# mirror run: charge outputs held at these levels, one window each
+# mirror run: charge outputs held at these levels, one sweep point each
 CHARGE_LEVELS = (0.0, 0.1, 0.2, 0.3, 0.4)
 VBP_LOAD_UNITS = 10
 RUNNING_CURRENT = 5e-9
@@ -631,7 +631,8 @@ def logic_figures(record, vdd):
 
 # Block runs at one temperature
 
-def block_runs(env, code, temp, third_ramp):
+def block_runs(env, code, temp, reference):
+    """Mirror and node runs at one temperature; the reference one adds the LSB ramp and the logic run."""
     tag = f"{temp:g}".replace("-", "m").replace(".", "p")
     fine = code % 32
     other = other_fine_code(fine)
@@ -647,25 +648,27 @@ def block_runs(env, code, temp, third_ramp):
 
     progress(f"node run at {temp:g} C (fine codes {fine} and {other})")
     with timed(f"node run at {temp:g} C"):
-        output = kt_sim.run_deck(env["dir"], f"node_{tag}", node_deck(env, code, other, temp, bias, third_ramp))
+        output = kt_sim.run_deck(env["dir"], f"node_{tag}", node_deck(env, code, other, temp, bias, reference))
         check_temperature(output, temp)
         check_operating_point(output, "node")
         node = node_figures(kt_measure.read_record(os.path.join(env["dir"], "node.dat")), mirror, env["vdd"],
-                            parse_swap(output), third_ramp)
+                            parse_swap(output), reference)
     progress(f"  C {node['c_code'] * 1e12:.5f} pF, decisions {node['rise'] * 1e9:.2f} and {node['fall'] * 1e9:.2f} ns, "
              f"V_R {node['v_r'] * 1e3:.3f} mV, start {node['release_step'] * 1e3:.3f} mV from the residue")
     progress(f"  t_d {node['t_d'] * 1e9:.2f} ns, "
              f"V_os {node['v_os'] * 1e3:.3f} mV, R_on {node['r_on'] / 1e3:.2f} kOhm")
 
+    if not reference:
+        return mirror, node, None
+    node["c_lsb"] = (node["c_code2"] - node["c_other2"]) / (fine - other)
+
+    # The release delay is a few ns of a 30 us period, so it takes no temperature coefficient.
     progress(f"logic run at {temp:g} C")
     with timed(f"logic run at {temp:g} C"):
         output = kt_sim.run_deck(env["dir"], f"logic_{tag}", logic_deck(env, code, temp))
         check_temperature(output, temp)
         logic = logic_figures(kt_measure.read_record(os.path.join(env["dir"], "logic.dat")), env["vdd"])
     progress(f"  release {logic['t_release'] * 1e9:.2f} ns")
-
-    if third_ramp:
-        node["c_lsb"] = (node["c_code2"] - node["c_other2"]) / (fine - other)
     return mirror, node, logic
 
 
@@ -684,7 +687,7 @@ def check_temperature(output, temp):
 def parameters(code, temp, first, second, second_temp):
     """Model parameters at the corner's temperature from the two sets of block runs."""
     mirror, node, logic = first
-    mirror2, node2, logic2 = second
+    mirror2, node2, _ = second
     fine = code % 32
     scale = node["c_code"]
     c_base = scale - node["c_lsb"] * fine
