@@ -32,6 +32,8 @@ module kt_osc (
   real ic_slope = 0.0;        // relative change of I_C per volt on the ramp
   real r_on = 4.0e3;          // reset switch, sets the residue I_C * r_on
   real tc_r_on = 0.0;
+  real q_release = 0.0;       // charge that the reset switch leaves on the node as it opens
+  real tc_q_release = 0.0;    // C/K
   real v_os = 0.0;            // effective offset, lengthens phase A
   real tc_v_os = 0.0;         // V/K
   real t_d = 90.0e-9;         // comparator, Schmitt trigger and drivers
@@ -133,6 +135,8 @@ module kt_osc (
     else if (name == "ic_slope") ic_slope = value;
     else if (name == "r_on") r_on = value;
     else if (name == "tc_r_on") tc_r_on = value;
+    else if (name == "q_release") q_release = value;
+    else if (name == "tc_q_release") tc_q_release = value;
     else if (name == "v_os") v_os = value;
     else if (name == "tc_v_os") tc_v_os = value;
     else if (name == "t_d") t_d = value;
@@ -156,7 +160,7 @@ module kt_osc (
     current_c = current_r * ratio * (1.0 + tc_ratio * warm);
     level = current_r * resistance * (1.0 + v_r_shift + tc_v_r_shift * warm)
           + (phase_b ? -1.0 : 1.0) * (v_os + tc_v_os * warm);
-    start = current_c * r_on * (1.0 + tc_r_on * warm);
+    start = current_c * r_on * (1.0 + tc_r_on * warm) + (q_release + tc_q_release * warm) / capacitance;
     slope = ic_slope;
     if (slope * slope * level * level < 1.0e-12)
       ramp = capacitance * (level - start) / current_c * (1.0 - 0.5 * slope * (level + start));

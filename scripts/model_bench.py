@@ -695,6 +695,9 @@ def parameters(code, temp, first, second, second_temp):
     # the resistor node at the decisions against its DC value I_R * R
     shift = node["v_r"] / (mirror["i_r"] * r_code) - 1.0
     shift2 = node2["v_r"] / (mirror2["i_r"] * mirror2["r_code"]) - 1.0
+    # the step at the release, as a charge on the node, so that it scales with the fine code
+    release = node["release_step"] * node["c_code"]
+    release2 = node2["release_step"] * node2["c_code"]
     return {
         "temp_ref": temp,
         "r_base": mirror["r_base"],
@@ -714,6 +717,8 @@ def parameters(code, temp, first, second, second_temp):
         "ic_slope": mirror["ic_slope"],
         "r_on": node["r_on"],
         "tc_r_on": relative_tc(node["r_on"], node2["r_on"], temp, second_temp),
+        "q_release": release,
+        "tc_q_release": absolute_tc(release, release2, temp, second_temp),
         "v_os": node["v_os"],
         "tc_v_os": absolute_tc(node["v_os"], node2["v_os"], temp, second_temp),
         "t_d": node["t_d"],
@@ -800,7 +805,7 @@ PRINTED_PARAMETERS = (
     ("r_base", "mohm", 1e-6), ("r_seg0", "mohm", 1e-6), ("r_seg1", "mohm", 1e-6), ("r_seg2", "mohm", 1e-6),
     ("tc_r", "ppm", 1e6), ("v_r_shift", "pct", 100), ("c_lsb", "ff", 1e15), ("tc_c", "ppm", 1e6),
     ("i_r", "na", 1e9), ("tc_i_r", "ppm", 1e6), ("ratio", "", 1), ("tc_ratio", "ppm", 1e6),
-    ("ic_slope", "pct_per_v", 100), ("r_on", "kohm", 1e-3), ("t_d", "ns", 1e9), ("tc_t_d", "ppm", 1e6),
+    ("ic_slope", "pct_per_v", 100), ("r_on", "kohm", 1e-3), ("q_release", "fc", 1e15), ("t_d", "ns", 1e9), ("tc_t_d", "ppm", 1e6),
     ("v_os", "mv", 1e3), ("t_release", "ns", 1e9),
 )
 

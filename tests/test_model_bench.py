@@ -341,14 +341,14 @@ def test_model_period_matches_its_equations(tmp_path):
     print("model period against the phase equations")
     values = {"r_base": 5e6, "r_seg0": 1e6, "r_seg1": 1e6, "r_seg2": 1e6, "c_base": 2.0e-12, "c_lsb": 10e-15,
               "i_r": 40e-9, "ratio": 1.0, "ic_slope": 0.0, "r_on": 5e3, "v_os": 2e-3, "t_d": 100e-9,
-              "t_release": 2e-9, "tc_i_r": 0.0}
+              "t_release": 2e-9, "tc_i_r": 0.0, "q_release": -2e-15}
     path = tmp_path / "kt_osc.params"
     bench.write_params(str(path), values)
     env = {"dir": str(tmp_path)}
     period = bench.run_model(env, 53, 27.0, 1.2, str(path))
     level = 40e-9 * 6e6
     capacitance = 2.0e-12 + 21 * 10e-15
-    start = 40e-9 * 5e3
+    start = 40e-9 * 5e3 - 2e-15 / capacitance
     ramp = capacitance * (2 * level - 2 * start) / 40e-9
     assert period == pytest.approx(ramp + 2 * (100e-9 + 2e-9), rel=1e-6)
 
