@@ -149,7 +149,7 @@ module kt_osc (
 
   // time of one phase in ns, from release to the CMP edge
   // The charging current changes linearly with the ramp voltage by ic_slope,
-  // so the ramp time is the integral of C/I(v) from the residue to the threshold.
+  // so the ramp time is the integral of C/I(v) from the ramp start to the threshold.
   function automatic real phase_ns(input bit phase_b);
     real warm, resistance, capacitance, current_r, current_c, level, start, slope, ramp;
     warm = temp_c - temp_ref;

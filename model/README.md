@@ -26,12 +26,12 @@ You pass the parameter file with `+params=FILE`. It holds one `name = value` per
 
 ## Model bench
 
-`signoff sim signoff/koho_tick.toml model --corner CORNER` runs the block runs at the corner's temperature and 20 °C away from it, writes kt_osc.params into its run folder, runs the model in Icarus and runs the whole oscillator at the same trim code. `--at code=K` sets the code (default 53). The figure model.period_err_pct is held to the specification's 0.5%. The block runs use the same leaf cells as the oscillator but wire them themselves, so a wiring slip in cells/koho_tick.sp reaches only the transistor period (tests/faults/koho_tick_carray2_bits_crossed.patch). A slip inside a leaf cell is measured by the block runs instead (reset switches ten times too wide move both periods by 2% and leave the error near 0.1%).
+`signoff sim signoff/koho_tick.toml model --corner CORNER` runs the block runs at the corner's temperature and 20 °C away from it, writes kt_osc.params into its run folder, runs the model in Icarus and runs the whole oscillator at the same trim code. `--at code=K` sets the code (default 53). The figure model.period_err_pct is held to the specification's 0.5%. The block runs use the same leaf cells as the oscillator but wire them themselves, so a wiring slip in cells/koho_tick.sp reaches only the transistor period (tests/faults/koho_tick_carray2_bits_crossed.patch). A slip inside a leaf cell that the block runs measure moves both periods alike. With the reset switches drawn ten times too wide, for example, both grow by about 2.4% at tt and the error stays at 0.09%.
 
 | corner | model period (us) | transistor period (us) | error (%) | wall time (s) |
 |---|---|---|---|---|
-| tt | 30.556 | 30.528 | 0.092 | 362 |
-| ss_cold | 37.331 | 37.291 | 0.105 | 454 |
-| ff_hot | 24.565 | 24.541 | 0.100 | 342 |
+| tt | 30.566 | 30.528 | 0.125 | 416 |
+| ss_cold | 37.321 | 37.291 | 0.080 | 466 |
+| ff_hot | 24.579 | 24.541 | 0.157 | 380 |
 
-The model periods come from the model and the transistor periods from the whole oscillator with the comparator, the Schmitt trigger and the mirror bank extracted and the other blocks as schematics. Both come from `signoff sim signoff/koho_tick.toml model --corner CORNER`, made with the bench and model of commit df5c396, one corner at a time on a shared 8-core machine. The oscillator run takes about two thirds of the wall time.
+The model periods come from the model and the transistor periods from the whole oscillator with the comparator, the Schmitt trigger and the mirror bank extracted and the other blocks as schematics. Both come from `signoff sim signoff/koho_tick.toml model --corner CORNER`, made with the bench and model of commit bfbf191, two runs at a time on a shared 8-core machine. The oscillator run takes about two thirds of the wall time.
