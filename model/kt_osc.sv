@@ -25,11 +25,15 @@ module kt_osc (
   real tc_c = 0.0;
   real i_r = 40.0e-9;
   real tc_i_r = 3.3e-3;
+  real v_r_shift = 0.0;       // resistor node at the decisions, relative to I_R * R
+  real tc_v_r_shift = 0.0;
   real ratio = 1.0;           // I_C / I_R with the ramp at 0 V
   real tc_ratio = 0.0;
   real ic_slope = 0.0;        // relative change of I_C per volt on the ramp
   real r_on = 4.0e3;          // reset switch, sets the residue I_C * r_on
   real tc_r_on = 0.0;
+  real q_release = 0.0;       // charge that the reset switch leaves on the node as it opens
+  real tc_q_release = 0.0;    // C/K
   real v_os = 0.0;            // effective offset, lengthens phase A
   real tc_v_os = 0.0;         // V/K
   real t_d = 90.0e-9;         // comparator, Schmitt trigger and drivers
@@ -124,11 +128,15 @@ module kt_osc (
     else if (name == "tc_c") tc_c = value;
     else if (name == "i_r") i_r = value;
     else if (name == "tc_i_r") tc_i_r = value;
+    else if (name == "v_r_shift") v_r_shift = value;
+    else if (name == "tc_v_r_shift") tc_v_r_shift = value;
     else if (name == "ratio") ratio = value;
     else if (name == "tc_ratio") tc_ratio = value;
     else if (name == "ic_slope") ic_slope = value;
     else if (name == "r_on") r_on = value;
     else if (name == "tc_r_on") tc_r_on = value;
+    else if (name == "q_release") q_release = value;
+    else if (name == "tc_q_release") tc_q_release = value;
     else if (name == "v_os") v_os = value;
     else if (name == "tc_v_os") tc_v_os = value;
     else if (name == "t_d") t_d = value;
@@ -141,7 +149,7 @@ module kt_osc (
 
   // time of one phase in ns, from release to the CMP edge
   // The charging current changes linearly with the ramp voltage by ic_slope,
-  // so the ramp time is the integral of C/I(v) from the residue to the threshold.
+  // so the ramp time is the integral of C/I(v) from the ramp start to the threshold.
   function automatic real phase_ns(input bit phase_b);
     real warm, resistance, capacitance, current_r, current_c, level, start, slope, ramp;
     warm = temp_c - temp_ref;
@@ -150,8 +158,9 @@ module kt_osc (
     capacitance = (c_base + c_lsb * (B0 + 2 * B1 + 4 * B2 + 8 * B3 + 16 * B4)) * (1.0 + tc_c * warm);
     current_r = i_r * (1.0 + tc_i_r * warm);
     current_c = current_r * ratio * (1.0 + tc_ratio * warm);
-    level = current_r * resistance + (phase_b ? -1.0 : 1.0) * (v_os + tc_v_os * warm);
-    start = current_c * r_on * (1.0 + tc_r_on * warm);
+    level = current_r * resistance * (1.0 + v_r_shift + tc_v_r_shift * warm)
+          + (phase_b ? -1.0 : 1.0) * (v_os + tc_v_os * warm);
+    start = current_c * r_on * (1.0 + tc_r_on * warm) + (q_release + tc_q_release * warm) / capacitance;
     slope = ic_slope;
     if (slope * slope * level * level < 1.0e-12)
       ramp = capacitance * (level - start) / current_c * (1.0 - 0.5 * slope * (level + start));
