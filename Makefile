@@ -10,7 +10,7 @@ DRAWN    := kt_cmp kt_schmitt kt_mirrors
 CTRL_PORTS := VDD VSS EN BGOOD CMP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 \
               RUN PA PB RA RB T0 T1 T2 B0 B1 B2 B3 B4 CLK RDY
 
-.PHONY: all rtl layout pictures curves plots wake-record test check signoff osc crossings clean
+.PHONY: model-temperature all rtl layout pictures curves plots wake-record test check signoff osc crossings clean
 
 all: rtl
 
@@ -51,6 +51,10 @@ curves: rtl layout
 # run the model for an hour of each temperature profile at every corner, outside CI
 wake-record: rtl layout
 	$(PYTHON) scripts/wake_record.py
+
+# compare the model with the transistor curves across temperature, after curves and wake-record
+model-temperature:
+	$(PYTHON) scripts/model_temperature.py
 
 # draw the datasheet plots from the recorded curves, wake-up records and layouts
 plots: pictures

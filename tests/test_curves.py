@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import curves  # noqa: E402
 import plots  # noqa: E402
 import wake_record  # noqa: E402
+import model_temperature  # noqa: E402
 
 
 def test_figures_are_read_and_other_lines_skipped():
@@ -93,3 +94,27 @@ def test_cell_models_must_exist_and_compile_notes_are_judged(tmp_path, monkeypat
     assert wake_record.compile_problems(note + "\n\n") == []
     assert wake_record.compile_problems(note + "\ntb.sv:3: error: Unknown module type: kt_osc\n") == [
         "tb.sv:3: error: Unknown module type: kt_osc"]
+
+
+def test_model_period_takes_the_last_two_periods():
+    print("model temperature: the period is the mean of the last two whole periods; a short or unfinished run fails")
+    text = "\n".join(f"kt_period_tb: rise {index} at {1000.0 * index * (30 if index < 5 else 31):.4f} ns"
+                     for index in range(7)) + "\nkt_period_tb: done\n"
+    assert model_temperature.model_period_us(text) == pytest.approx((6 * 31 - 4 * 30) / 2)
+    with pytest.raises(model_temperature.TemperatureError):
+        model_temperature.model_period_us(text.replace("kt_period_tb: done\n", ""))
+    with pytest.raises(model_temperature.TemperatureError):
+        model_temperature.model_period_us("kt_period_tb: rise 0 at 1.0 ns\nkt_period_tb: done\n")
+
+
+def test_transistor_curves_read_the_temperature_rows(tmp_path):
+    print("model temperature: temperature rows are read per corner, other kinds skipped, an empty file fails")
+    path = tmp_path / "curves.csv"
+    path.write_text("# generated\nkind,corner,code,x,value\ntemp,tt,53,27,32.75\ntemp,tt,53,70,32.80\n"
+                    "supply,tt,53,1.2,32.75\n")
+    assert model_temperature.transistor_curves(str(path)) == {"tt": {27.0: 32.75, 70.0: 32.80}}
+    path.write_text("kind,corner,code,x,value\nsupply,tt,53,1.2,32.75\n")
+    with pytest.raises(model_temperature.TemperatureError):
+        model_temperature.transistor_curves(str(path))
+    with pytest.raises(model_temperature.TemperatureError):
+        model_temperature.transistor_curves(str(tmp_path / "none.csv"))
