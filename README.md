@@ -1,6 +1,8 @@
 # KOHO-TICK
 
-KOHO-TICK is a 32.768 kHz RC relaxation oscillator for the sleep timer of a wearable patch. It is built on IHP SG13G2 at 1.2 V from the kit's low-voltage devices, rppd and rhigh resistors and cap_cmim capacitors, and draws about 261 nA at tt (whole oscillator with the extracted core, in the run named under Results). One comparator watches a charging capacitor against the voltage that the same bias current develops across a resistor. Two capacitors take turns, and the comparator inputs swap at every phase, so the comparator offset lengthens one phase and shortens the next by the same time and cancels in the period. The same swap cancels the mismatch between the two charging mirrors to first order. The architecture follows Paidimarri et al., "A 120nW 18.5kHz RC oscillator with comparator offset cancellation for ±0.25% temperature stability" (ISSCC 2013, paper 10.7).
+KOHO-TICK is a 32.768 kHz RC relaxation oscillator for the sleep timer of a wearable patch. It is built on IHP SG13G2 at 1.2 V from the kit's low-voltage devices, rppd and rhigh resistors and cap_cmim capacitors, and draws about 273 nA at tt (whole oscillator with the extracted core, in the run named under Results). One comparator watches a charging capacitor against the voltage that the same bias current develops across a resistor. Two capacitors take turns, and the comparator inputs swap at every phase, so the comparator offset lengthens one phase and shortens the next by the same time and cancels in the period. The same swap cancels the mismatch between the two charging mirrors to first order. The architecture follows Paidimarri et al., "A 120nW 18.5kHz RC oscillator with comparator offset cancellation for ±0.25% temperature stability" (ISSCC 2013, paper 10.7).
+
+The datasheet, doc/datasheet.md, gives the pins, the operating conditions, the electrical characteristics at the three corners, the jitter estimate, the wake-up error record and the main curves.
 
 ```
              VBP (PTAT)
@@ -29,34 +31,42 @@ In phase A the comparator compares C1 (through S1) with the resistor (through S2
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in signoff/, which `.ci/run` made on a clean clone of commit 6e7e718 on 23 December 2026 (16.5 minutes on 8 cores), copied from build/signoff/NAME/spec/values.csv. In every whole-oscillator bench the comparator, the Schmitt trigger and the mirror bank are simulated from their extracted layouts (capacitance only) and the bias, switches, arrays and logic from their schematics with estimated wire loads. The trimdac bench simulates the arrays and switches alone, so its figures are schematic only. signoff labels the mixed runs "schematic" in its tables, because not every cell in them is extracted. The corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). A row with one figure is judged at tt alone, and the mismatch figures are sigma over mean of 30 fixed-seed samples at tt.
+The figures below come from `signoff run` on every configuration in signoff/, which `.ci/run` made in the clean-clone CI run of commit c407820 on 24 December 2026 (54 minutes on 8 cores, which a wake-up record run at lower priority shared), copied from build/signoff/NAME/spec/values.csv. In every whole-oscillator bench the comparator, the Schmitt trigger and the mirror bank are simulated from their extracted layouts (capacitance only) and the bias, switches, arrays and logic from their schematics with estimated wire loads. The trimdac bench simulates the arrays and switches alone, so its figures are schematic only. signoff labels the mixed runs "schematic" in its tables, because not every cell in them is extracted. The corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). A row with one figure is judged at tt alone, and the mismatch figures are sigma over mean of 30 fixed-seed samples at tt.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
 | freq_typ | at least 31.785, at most 33.751 | kHz | 32.76 | - | - | extracted core | met |
 | freq_window | at least 22.938, at most 42.598 | kHz | 32.76 | 26.82 | 40.75 | extracted core | met |
-| idd | at most 450 | nA | 260.7 | - | - | extracted core | met |
-| trim_reach | at most 0.5 | % | 0.030 | 0.0072 | 0.101 | extracted core | met |
+| idd | at most 450 | nA | 273.1 | - | - | extracted core | met |
+| trim_reach | at most 0.5 | % | 0.034 | 0.013 | 0.107 | extracted core | met |
 | trim_step | at most 0.6 | % | 0.569 | 0.572 | 0.567 | schematic | met |
 | trim_span_up | at least 30 | % | 31.09 | 31.13 | 30.85 | schematic | met |
 | trim_span_down | at least 30 | % | 30.95 | 30.97 | 30.81 | schematic | met |
-| temp_drift | at most 1.5 | % | 0.138 | 0.212 | 0.282 | extracted core | met |
-| temp_drift_stretch | at most 0.5 | % | 0.138 | 0.212 | 0.282 | extracted core | met (stretch) |
-| supply_sens | at most 2 | %/V | 0.359 | 0.505 | 0.743 | extracted core | met |
+| temp_drift | at most 1.5 | % | 0.139 | 0.214 | 0.283 | extracted core | met |
+| temp_drift_stretch | at most 0.5 | % | 0.139 | 0.214 | 0.283 | extracted core | met (stretch) |
+| supply_sens | at most 2 | %/V | 0.360 | 0.510 | 0.758 | extracted core | met |
 | delay | at most 300 | ns | 174.5 | 228.2 | 132.3 | comparator and Schmitt trigger extracted | met |
-| startup | at most 20 | periods | 2.16 | 2.31 | 1.11 | extracted core | met |
+| startup | at most 20 | periods | 2.16 | 2.32 | 1.11 | extracted core | met |
 | bias_start | at most 200 | us | 84.4 | 109.0 | 70.8 | bias schematic, mirror bank extracted | met |
 | bias_loop | at most -6 | dB | -10.11 | -10.05 | -10.04 | bias schematic, mirror bank extracted | met |
 | mismatch_freq | at most 0.01 (sigma/mean) | | 0.0041 | - | - | extracted core | met |
 | mismatch_phase | no limit (sigma/mean) | | 0.089 | - | - | extracted core | printed beside mismatch_freq (stretch) |
 | mirror_ratio | no limit (sigma/mean) | | 0.0022 | - | - | bias schematic, mirror bank extracted | printed (stretch) |
-| model_period | at most 0.5 | % | - | - | - | - | not built yet (pending) |
-| logic_bench, logic_reset | at most 0 | | - | - | - | - | not built yet (pending) |
-| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | at most 0, at least 0 | | - | - | - | - | not built yet (pending) |
+| model_period | at most 0.5 | % | 0.125 | 0.080 | 0.157 | model against extracted core | met |
+| en_toggle | at most 0 | pulses | 0 | 0 | 0 | extracted core | met |
+| logic_bench | at most 0 | failures | 0 | - | - | RTL with the model, Icarus | met |
+| logic_reset | at most 0 | outputs | 0 | - | - | RTL, Icarus | met |
+| flow_violations | at most 0 | | 0 | - | - | routed logic | met |
+| flow_setup_slow, flow_hold_slow | at least 0 | ns | 95.48, 0.377 | - | - | routed logic, slow Liberty corner | met |
+| flow_setup_fast, flow_hold_fast | at least 0 | ns | 97.60, 0.102 | - | - | routed logic, fast Liberty corner | met |
+| jitter_period | no limit | ns rms | 41.5 | 53.9 | 29.5 | estimate from .noise, extracted core | printed (stretch) |
+| standby_current | no limit | nA | 8.76 | 0.76 | 228.4 | extracted core | printed (stretch) |
 
 The trim search predicts the code from the R and C laws and the latest run, and measures at most four codes at each corner (two at tt, three at ff_hot and four at ss_cold in this run). It found codes 53, 13 and 98 at tt, ss_cold and ff_hot. The 0.41% frequency spread against 8.9% for a single phase shows the offset cancellation at work.
 
-The crossings of the ranges (skewed NMOS and PMOS at 0, 27 and 70 °C, ss at 0 °C and 1.32 V, ff at 70 °C and 1.08 V, and transistors against passives of the other corner) are in doc/crossings.md, from `make crossings` on the same sources. Every row met there, and the whole oscillator at codes 0 and 127 at ss_cold and ff_hot starts within 2.6 periods and spans 30.5% to 30.7% on each side of code 53. The slowest delay there is 294.6 ns, at sf and 0 °C.
+Each of the four configurations ended in SIGNOFF PASS in that run, and all four planted faults were caught (tests/faults/: trim_step, LVS of the comparator, logic_bench and model_period). signoff/pending holds only cpu_budget, the simulation cost below, which gates no row.
+
+The crossings of the ranges (skewed NMOS and PMOS at 0, 27 and 70 °C, ss at 0 °C and 1.32 V, ff at 70 °C and 1.08 V, and transistors against passives of the other corner) are in doc/crossings.md, from `make crossings` on commit 6e7e718. That was before the latches and the ready counter went into kt_ctrl, and the crossings have not been run again with the present logic. Every row met there, and the whole oscillator at codes 0 and 127 at ss_cold and ff_hot starts within 2.6 periods and spans 30.5% to 30.7% on each side of code 53. The slowest delay there is 294.6 ns, at sf and 0 °C.
 
 ## Drawn core
 
@@ -74,15 +84,44 @@ The core (comparator, Schmitt trigger and mirror bank) covers 2085.6 um2. The fi
 |---|---|---|
 | ![kt_cmp](doc/kt_cmp_layout.png) | ![kt_schmitt](doc/kt_schmitt_layout.png) | ![kt_mirrors](doc/kt_mirrors_layout.png) |
 
+## Control logic
+
+rtl/kt_ctrl.sv is synthesised by Yosys into sg13g2_stdcell cells, and every whole-oscillator bench simulates those cells at transistor level. RUN and the clock enable are kit latches with reset, and the ready counter is five kit flip-flops and one for RDY, clocked by a buffer of their own after the gated phase, so no flip-flop is clocked by the Schmitt trigger's slow edge. These cells are placed by hand in the RTL, and doc/notes/logic-latches.md gives the reasons.
+
+| signal | cell | behaviour |
+|---|---|---|
+| RUN | sg13g2_dlhrq_1 | set while EN is high, cleared in phase A once EN is low, so a fall of EN in phase B waits for the end of that phase |
+| clock enable | sg13g2_dllrq_1 | opens in phase A once RUN and BGOOD are high, so the first CLK pulse is a whole phase B |
+| count, RDY | sg13g2_dfrbpq_1 | count CLK rises up to 16, then raise RDY at the rise that ends the 16th period; held in reset while RUN or BGOOD is low |
+
+Three command benches check the logic.
+
+- `logic` runs two Icarus testbenches. tb/kt_ctrl_tb.sv drives the real-number model of the core (model/) with rtl/kt_ctrl.sv itself and the kit's cell models, and counts failed assertions in logic.failures. It checks that CLK starts with a whole phase, that RDY rises at the rise that ends the 16th period and never before, that a fall of EN in phase A and in phase B leaves no CLK pulse shorter than a phase, that a supply ramp with EN high holds RDY low until BGOOD, and that every one of the 128 trim codes reaches its pins. tb/kt_ctrl_reset_tb.sv runs the logic from power-up with EN low and with EN high, and logic.reset_unknowns counts every output that is X or Z after reset.
+- `flow` (flow/run_flow.py) runs the PDK's stock OpenROAD flow on kt_ctrl with CORNERS = slow fast and a 5% derate, then the PDK's KLayout DRC deck on the routed block, and prints the violations and the setup and hold slack at each corner. flow/kt_ctrl.sdc gives CMP as a clock with its real 20 ns edge, EN as an asynchronous clock of its own, and BGOOD and the trim pins as inputs that settle within 100 ns, and doc/notes/flow-constraints.md explains each exception. Two exceptions are not counted in flow.violations and are printed instead. The two gates that receive CMP see its 20 ns edge against the Liberty limit of 2.5 ns (cmp_slew_pins), because no cell of the library is characterised for so slow an edge. Their behaviour with that edge is simulated at transistor level in every whole-oscillator bench. The whole-chip density rules of the DRC deck are switched off, because a block of 120 um cannot meet them alone.
+  The flow synthesises kt_ctrl itself and adds port buffers, hold buffers and one upsized phase gate, so its routed netlist differs from the one that the transistor benches simulate, and the routed netlist is not simulated.
+- `entoggle` runs the whole oscillator on transistors, lets EN fall 10 ns into phase B and rise 20 us later, and counts CLK pulses shorter than 0.9 of a phase.
+
+The planted fault tests/faults/kt_ctrl_ready_count.patch raises RDY one period early, and the logic bench catches it.
+
+## Model and wake-up error
+
+model/kt_osc.sv is a real-number model of the analog core that reads like the oscillator's equations, and model/koho_tick.sv joins it to rtl/kt_ctrl.sv. model/README.md gives its equations and parameters. The `model` bench runs the block runs that give each parameter at its corner, writes them into kt_osc.params in its run folder, runs the model in Icarus, runs the whole oscillator at the same code and prints model.period_err_pct. The planted fault tests/faults/koho_tick_carray2_bits_crossed.patch crosses two bits of the C2 array in the top level, which the block runs do not see, and the model row catches it.
+
+`make wake-record` runs the model bench at each corner's trimmed code, then the model for one hour of two temperature profiles (0 to 70 °C and back, and a day profile of 31.5 − 3.5·cos °C) with the code trimmed at 27 °C, and writes doc/wake_error.csv and doc/wake_error.md. These are model figures. `make model-temperature` compares the model's frequency change across temperature with the transistor curves of `make curves` and writes doc/model_temperature.md. The datasheet (doc/datasheet.md) gives the results.
+
+## Jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from .noise. The `jitter` bench linearises the circuit at the comparator decision, checks first that rppd and rhigh make 4kTR of noise, refers the noise of the comparator, the resistor string, the mirror branches, the bias and the switches to the ramp through its slope, and weights each source by how it enters one edge and one period. doc/notes/jitter-estimate.md gives the method and its limits. jitter.period_ns_rms is printed as a stretch row and gates nothing.
+
 ## Simulation cost
 
-One full-oscillator period costs 13.4 s of CPU at tt with the first solver setting and 20 s with the repeat setting, against a budget of 10 s, so the budget is missed and listed in signoff/pending. Both figures were measured with ngspice's `rusage` on the deck of `signoff sim signoff/koho_tick.toml osc --corner tt`, which runs 190 us of transient (6.2 periods) in 83.5 s of analysis with a 20 ns step and in 124.6 s with a 10 ns step.
+One full-oscillator period costs 27.9 s of CPU at tt with the first solver setting, against a budget of 10 s, so the budget is missed and listed in signoff/pending. It was 13.4 s before the latches and the ready counter raised the logic from 106 to 396 transistors, which is now more than the analog core. The figure was measured with ngspice's `rusage` on the deck of `signoff sim signoff/koho_tick.toml osc --corner tt`, which ran 190 us of transient (6.2 periods) in 173.6 s of analysis with a 20 ns step. A copy of that deck run over 120 us with `rusage all`, on a machine shared with other runs, spent 119.8 s of 136.6 s loading the matrix (device evaluation) with 2822 equations, and 55.3 s of 62.2 s with 1805 equations when the logic of commit 965f170 was put back, at nearly the same number of Newton iterations. The whole of CI therefore took 54 minutes on 8 cores (commit c407820, with the machine shared by a wake-up record run at lower priority; 316 minutes of CPU), against the 30 minutes that the project aims at.
 
-Every oscillator run starts from a supply ramp, with the operating point at 0 V, and runs with gear, chgtol 1e-16 and a 20 ns step. A run that stops with "timestep too small" is repeated once with a 10 ns step, and a second stop fails the bench. In the CI run above 4 of 57 oscillator runs were repeated (mismatch samples 5, 24 and 27 and one run of the trim search at ss_cold). Each oscillator bench prints step_ns, the step that made its figures. The stops come from the simulator: the kit's PSP model has no iteration limiting, a Newton iterate at a phase swap can overflow, and ngspice starts every retry of a rejected step from that iterate. The note doc/notes/phase-swap-timestep.md has the analysis and the attempts. Each record stops at the CLK edge that ends its last measured period.
+Every oscillator run starts from a supply ramp, with the operating point at 0 V, and runs with gear, chgtol 1e-16 and a 20 ns step. A run that stops with "timestep too small" is repeated once with a 10 ns step, and a second stop fails the bench. In the CI run above 3 of the 69 oscillator runs of the koho_tick benches were repeated (mismatch samples 8, 24 and 27). Each oscillator bench prints step_ns, the step that made its figures. The stops come from the simulator: the kit's PSP model has no iteration limiting, a Newton iterate at a phase swap can overflow, and ngspice starts every retry of a rejected step from that iterate. The note doc/notes/phase-swap-timestep.md has the analysis and the attempts. Each record stops at the CLK edge that ends its last measured period.
 
 ## Use
 
-You need ngspice 45, Yosys with read_slang, KLayout with the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need ngspice 45, Yosys with read_slang, KLayout with the IHP SG13G2 PDK under $PDK_ROOT, Icarus Verilog 13, OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the full oscillator at typical and print its frequency, duty cycle and supply current:
 
@@ -92,7 +131,16 @@ Run the tests (the unit tests of the measurement scripts, then `signoff run` on 
 
     make check
 
-`make` alone synthesises rtl/kt_ctrl.sv into sg13g2_stdcell cells and writes build/rtl/kt_ctrl.sp, the transistor-level netlist that the benches simulate. `make layout` draws the core cells. `make crossings` runs the block benches and the whole oscillator at the crossings of the specification's ranges (skewed NMOS and PMOS, slow and cold at high supply, fast and hot at low supply, transistors against passives of the other corner) and writes doc/crossings.md. It takes about 10 minutes on 8 cores and is not part of CI.
+`make` alone synthesises rtl/kt_ctrl.sv into sg13g2_stdcell cells and writes build/rtl/kt_ctrl.sp, the transistor-level netlist that the benches simulate. `make layout` draws the core cells. `make crossings` runs the block benches and the whole oscillator at the crossings of the specification's ranges (skewed NMOS and PMOS, slow and cold at high supply, fast and hot at low supply, transistors against passives of the other corner) and writes doc/crossings.md. It took about 10 minutes on 8 cores with the earlier logic and is not part of CI.
+
+The datasheet (doc/datasheet.md) takes its curves from four more targets outside CI, whose results are committed with their generators.
+
+| target | what it does | writes |
+|---|---|---|
+| `make curves` | runs the whole oscillator at the trimmed codes over temperature and supply, the trimdac bench at each corner and a start-up at tt | doc/curves.csv |
+| `make wake-record` | runs the model bench at each corner's trimmed code, then the model for one hour of each temperature profile | doc/wake_error.csv, doc/wake_error.md |
+| `make model-temperature` | compares the model's frequency across temperature with doc/curves.csv | doc/model_temperature.md |
+| `make plots` | draws the datasheet's plots and the layout pictures | doc/*.png |
 
 ## Layout
 
@@ -103,9 +151,12 @@ The project is arranged as follows.
 | cells/ | one SPICE subcircuit per block, and the top level koho_tick.sp |
 | layout/ | KLayout scripts of the drawn cells |
 | rtl/ | kt_ctrl.sv, the control logic |
+| tb/ | Icarus testbenches of the logic and the wake-up record |
+| model/ | the real-number model of the core and its top level |
+| flow/ | the OpenROAD flow script and constraints of the logic |
 | benches/ | ngspice decks of the sign-off benches |
 | scripts/ | measurement, trim-search, crossing and layout-picture scripts, and the netlist writer for the logic |
 | tests/ | unit tests of the scripts; tests/cases/ holds the inputs that they need, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs |
-| doc/ | the design review table, the trim design, the crossing table, layout pictures and notes on design failures |
+| doc/ | the datasheet, the design review table, the trim design, the crossing table, the curves and their plots, and notes on design failures |
