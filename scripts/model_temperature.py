@@ -4,10 +4,10 @@
 import csv
 import glob
 import os
-import re
 import subprocess
 import sys
 
+import model_bench
 import wake_record
 
 CURVES = "doc/curves.csv"
@@ -15,7 +15,6 @@ OUTPUT = "doc/model_temperature.md"
 WORK = "build/model_temperature"
 SOURCES = ["model/kt_period_tb.sv", "model/kt_osc.sv", "model/koho_tick.sv", "rtl/kt_ctrl.sv"]
 RISES = 8
-RISE = re.compile(r"^kt_period_tb: rise (\d+) at ([-+0-9.eE]+) ns\s*$", re.M)
 
 
 class TemperatureError(Exception):
@@ -42,11 +41,11 @@ def transistor_curves(path=CURVES):
 
 def model_period_us(output):
     """Mean period of the last two whole periods that kt_period_tb printed."""
-    rises = sorted((int(number), float(time)) for number, time in RISE.findall(output))
-    if len(rises) < 4 or "kt_period_tb: done" not in output:
-        raise TemperatureError(f"the model printed {len(rises)} CLK rises and did not finish")
-    times = [time for _, time in rises]
-    return (times[-1] - times[-3]) / 2e3
+    try:
+        rises = model_bench.parse_rises(output, 4)
+        return model_bench.period_from_rises(rises, skip=len(rises) - 3, count=2) * 1e6
+    except model_bench.BenchError as error:
+        raise TemperatureError(str(error)) from error
 
 
 def parameters(corner):
@@ -61,12 +60,7 @@ def main():
     curves = transistor_curves()
 
     # compile the period testbench
-    binary = os.path.join(WORK, "kt_period_tb.vvp")
-    words = ["iverilog", "-g2012", "-o", binary, "-s", "kt_period_tb"] + SOURCES + wake_record.cell_models()
-    result = subprocess.run(words, capture_output=True, text=True)
-    problems = wake_record.compile_problems(result.stdout + result.stderr)
-    if result.returncode != 0 or problems:
-        raise TemperatureError("iverilog failed: " + (problems[0] if problems else f"exit {result.returncode}"))
+    binary = wake_record.compile_bench("kt_period_tb", SOURCES, WORK)
 
     # run the model at every temperature of the transistor curves
     lines = []

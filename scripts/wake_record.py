@@ -72,9 +72,9 @@ def compile_problems(log):
     return [line for line in log.splitlines() if line.strip() and not SKIPPED.search(line)]
 
 
-def compile_bench():
-    binary = os.path.join(WORK, "kt_wake_tb.vvp")
-    words = ["iverilog", "-g2012", "-o", binary, "-s", "kt_wake_tb"] + SOURCES + cell_models()
+def compile_bench(top="kt_wake_tb", sources=SOURCES, work=WORK):
+    binary = os.path.join(work, f"{top}.vvp")
+    words = ["iverilog", "-g2012", "-o", binary, "-s", top] + sources + cell_models()
     result = subprocess.run(words, capture_output=True, text=True)
     problems = compile_problems(result.stdout + result.stderr)
     if result.returncode != 0 or problems or not os.path.exists(binary):
