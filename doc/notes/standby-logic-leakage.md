@@ -2,11 +2,11 @@
 
 ## Symptom
 
-The standby bench gave 228.4 nA with EN low at ff_hot (ff, 1.32 V, 70 °C, bcs passives), against 8.76 nA at tt and 0.76 nA at ss_cold. The running current at ff_hot was 646.9 nA, against 273.1 nA at tt.
+In the clean-clone CI run of commit c407820 (extracted core, the other blocks as schematics), the standby bench gave 228.4 nA with EN low at ff_hot (ff, 1.32 V, 70 °C, bcs passives), against 8.76 nA at tt and 0.76 nA at ss_cold. The running current at ff_hot was 646.9 nA, against 273.1 nA at tt.
 
 ## Cause
 
-A copy of the standby deck at ff_hot with a 0 V source in the supply of each block (20 to 30 us after a 1 us EN pulse, core stopped) split the 228.8 nA as follows.
+A copy of that run's standby deck at ff_hot with a 0 V source in the supply of each block (20 to 30 us after a 1 us EN pulse, core stopped) split the 228.8 nA as follows.
 
 | block | current (nA) |
 |---|---|
