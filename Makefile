@@ -7,8 +7,7 @@ CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN    := kt_cmp kt_schmitt kt_mirrors
-CTRL_PORTS := VDD VSS EN BGOOD CMP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 \
-              RUN PA PB RA RB T0 T1 T2 B0 B1 B2 B3 B4 CLK RDY
+CTRL_PORTS := VDD VSS EN BGOOD CMP TRIM6 TRIM5 RUN PA PB RA RB T0 T1 T2 CLK RDY
 
 .PHONY: model-temperature all rtl layout pictures curves plots wake-record test check signoff osc crossings clean
 

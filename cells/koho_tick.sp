@@ -7,8 +7,8 @@ Xmirrors VDD IREF R C1 C2 kt_mirrors
 
 * resistor, capacitors and switches
 Xrarray R VSS T0 T1 T2 kt_rarray
-Xcarray1 C1 VSS B0 B1 B2 B3 B4 kt_carray
-Xcarray2 C2 VSS B0 B1 B2 B3 B4 kt_carray
+Xcarray1 C1 VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 kt_carray
+Xcarray2 C2 VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 kt_carray
 Xswitches VSS C1 C2 R V1 V2 PA PB RA RB kt_switches
 
 * comparator and Schmitt trigger
@@ -16,8 +16,7 @@ Xcmp VDD VSS V1 V2 VBP RUN CMPOUT kt_cmp
 Xschmitt VDD VSS CMPOUT CMP kt_schmitt
 
 * control logic
-Xctrl VDD VSS EN BGOOD CMP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ RUN PA PB RA RB T0 T1 T2 B0 B1 B2 B3 B4 CLK RDY kt_ctrl
+Xctrl VDD VSS EN BGOOD CMP TRIM6 TRIM5 RUN PA PB RA RB T0 T1 T2 CLK RDY kt_ctrl
 
 * estimated wire loads between blocks
 Cw_vbp VBP VDD 5f
