@@ -28,7 +28,7 @@ build/rtl/kt_ctrl.json: rtl/kt_ctrl.sv
 # write it as SPICE on the kit's transistor-level cells
 build/rtl/kt_ctrl.sp: build/rtl/kt_ctrl.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELLS) --top kt_ctrl \
-	  --ports "$(CTRL_PORTS)" --output $@
+	  --ports "$(CTRL_PORTS)" --max-transistors 140 --output $@
 
 # draw the core cells from the kit's PCells
 layout: $(DRAWN:%=build/gds/%.gds)
