@@ -28,3 +28,7 @@ Yosys maps an always_latch with a reset term into sg13g2_dlhq_1 with the reset f
 ## Counter that stayed unknown
 
 The first ready counter was written with always_ff and an asynchronous reset. The reset test left RDY at X in every case, because RUN and BGOOD were already low at time zero and the always_ff block, which waits for a falling edge of the reset, never saw one. The counter bits are now kit flip-flops placed by hand, whose models respond to the reset level.
+
+## Later
+
+The latches and the ready counter were removed when the logic was cut to gates (doc/notes/clock-enable-phase-b.md). RUN is now EN or the phase, which holds it through phase B without a latch, and no cell of kt_ctrl is clocked.
