@@ -22,8 +22,9 @@ module kt_ctrl (
   // restore the CMP edge
   // CMP comes from the Schmitt trigger with edges of tens of ns, so it drives
   // this inverter alone and every other gate sees a restored edge. Phase B is
-  // CMP low, and the stopped core holds CMP high.
-  (* keep *) sg13g2_inv_1 u_phase (.A(CMP), .Y(phase));
+  // CMP low, and the stopped core holds CMP high. Drive strength 2 keeps the
+  // five loads of the phase within the Liberty slew limit at the slow corner.
+  (* keep *) sg13g2_inv_2 u_phase (.A(CMP), .Y(phase));
 
   // run to the end of phase B
   // A fall of EN in phase B keeps RUN high until CMP rises.
