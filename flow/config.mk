@@ -7,8 +7,10 @@ export DESIGN_NAME = kt_ctrl
 export DESIGN_NICKNAME = kt_ctrl
 export PLATFORM = ihp-sg13g2
 
-export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/kt_ctrl.sv
+# place the netlist that the transistor benches simulate
+# make rtl writes it and its SPICE from one Yosys run, so the flow takes it
+# as it is instead of synthesising rtl/kt_ctrl.sv again.
+export SYNTH_NETLIST_FILES = $(PROJECT_DIR)/build/rtl/kt_ctrl.v
 export SDC_FILE = $(FLOW_DIR)/kt_ctrl.sdc
 
 # both Liberty corners in every timing step
@@ -22,18 +24,16 @@ export DIE_AREA = 0 0 120 120
 export CORE_AREA = 17.5 17.5 102.5 102.5
 export PLACE_DENSITY = 0.4
 
-# keep the break-before-make delay cells and the clock buffer
+# keep every cell on its master and every connection
+# The flow adds no port, hold or repair buffer, resizes nothing and leaves
+# the ties alone. The floorplan hook marks every cell and signal net do not
+# touch, which also holds the repair steps that cannot be switched off.
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_cells.tcl
-export PRE_CTS_TCL = $(FLOW_DIR)/release_clock_buffers.tcl
-
-# clock tree within the Liberty fanout limit of 8
-# Only the counter clock gets a tree. Traced from CMP, the tree builder
-# also takes the phase nets round the break-before-make loop and crashes
-# while it balances their latency.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
-  -sink_clustering_size 8 -distance_between_buffers 100 -clk_nets count_clock
-export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export DONT_BUFFER_PORTS = 1
+export SKIP_REPAIR_TIE_FANOUT = 1
+export GPL_TIMING_DRIVEN = 0
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # routing grid on the cells' pitch
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Stock OpenROAD flow on kt_ctrl
 
+import json
 import os
 import re
 import shutil
@@ -9,19 +10,34 @@ import sys
 
 FLOW_DIR = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(FLOW_DIR)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import netlist_spice  # noqa: E402
 PLATFORM = "ihp-sg13g2"
 DESIGN = "kt_ctrl"
 CORES = "2"
 
+# Liberty corners, each with a bound in ns on the CMP edge of the analog
+# corners at its process and supply. The dead-time bench gives edges of up to
+# 15 ns at tt and ss_cold and a falling edge of 28 ns at ff_hot.
 CORNERS = {
-    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 20),
+    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 31),
 }
 
-# Instances that must reach the routed design on these masters.
-KEPT_CELLS = {
-    "u_pa_delay": "sg13g2_dlygate4sd3_1",
-    "u_pb_delay": "sg13g2_dlygate4sd3_1",
+# The netlist that make rtl writes beside build/rtl/kt_ctrl.sp, which the
+# transistor benches simulate. The flow places build/rtl/kt_ctrl.v from the
+# same Yosys run.
+SOURCE = os.path.join(ROOT, "rtl", "kt_ctrl.sv")
+SYNTHESISED = os.path.join(ROOT, "build", "rtl", "kt_ctrl.json")
+PLACED = os.path.join(ROOT, "build", "rtl", "kt_ctrl.v")
+
+# Cells that the flow may add beside the synthesised ones, and why. None of
+# them holds logic. The platform has no tap or end-cap cell, and the decap
+# cells are left out of FILL_CELLS.
+ADDED_CELLS = {
+    "sg13g2_fill_1": "row filler, no transistors",
+    "sg13g2_fill_2": "row filler, no transistors",
+    "sg13g2_antennanp": "antenna diode that the router may hang on a net, a load without logic",
 }
 
 ELECTRICAL_SECTIONS = {"max slew": "slew", "max capacitance": "capacitance", "max fanout": "fanout"}
@@ -124,7 +140,7 @@ def electrical_violators(text):
 
 
 def pulse_widths(text):
-    """Return the number of pulse width violators and the worst slack."""
+    """Return the number of pulse width violators and the worst slack, None with no register."""
     slacks = []
     violators = 0
     for line in section(text, "pulse").splitlines():
@@ -135,8 +151,11 @@ def pulse_widths(text):
             raise FlowError(f"unparsed pulse width line: {line.strip()}")
         slacks.append(float(match.group(2)))
         violators += match.group(3) == "VIOLATED"
+    registers = int(last_match(r"^kt_registers (\d+)\s*$", text, "the register count"))
     if not slacks:
-        raise FlowError("no pulse width was checked")
+        if registers:
+            raise FlowError(f"no pulse width was checked on {registers} registers")
+        return 0, None
     return violators, min(slacks)
 
 
@@ -164,14 +183,80 @@ def check_constraints(text):
             raise FlowError(f"the timer cut a loop that the SDC does not: {line.strip()}")
 
 
-def kept_masters(text):
-    return dict(re.findall(r"^kt_cell (\S+) (\S+)\s*$", text, re.MULTILINE))
+def synthesised_cells(netlist, top=DESIGN):
+    """Master and signal connections of every cell of a Yosys JSON netlist."""
+    try:
+        module = netlist["modules"][top]
+        names = netlist_spice.net_names(module)
+        cells = {}
+        for instance, cell in module["cells"].items():
+            pins = {}
+            for pin, bits in cell["connections"].items():
+                if len(bits) != 1 or not isinstance(bits[0], int):
+                    raise FlowError(f"pin {pin} of {instance} is not one net")
+                pins[pin] = names[bits[0]]
+            cells[instance] = (cell["type"], pins)
+    except (KeyError, TypeError) as error:
+        raise FlowError(f"the synthesised netlist is not a Yosys netlist of {top}: {error}") from error
+    if not cells:
+        raise FlowError("the synthesised netlist holds no cell")
+    return cells
 
 
-def check_kept(masters):
-    for name, master in KEPT_CELLS.items():
-        if masters.get(name) != master:
-            raise FlowError(f"{name} is {masters.get(name, 'missing')} in the routed design, not {master}")
+def routed_cells(text):
+    """Master and signal connections of every cell that the timing log lists."""
+    cells = {}
+    for name, master in re.findall(r"^kt_inst (\S+) (\S+) \S+\s*$", text, re.MULTILINE):
+        if name in cells:
+            raise FlowError(f"cell {name} is listed twice")
+        cells[name] = (master, {})
+    for name, pin, net in re.findall(r"^kt_pin (\S+) (\S+) (\S+)\s*$", text, re.MULTILINE):
+        if name not in cells:
+            raise FlowError(f"pin {pin} of unlisted cell {name}")
+        cells[name][1][pin] = net
+    if not cells:
+        raise FlowError("the timing log lists no routed cell")
+    return cells
+
+
+def compare_cells(synthesised, routed, added=ADDED_CELLS):
+    """List every way in which the routed cells differ from the synthesised ones."""
+    faults = []
+    for name, (master, pins) in sorted(routed.items()):
+        if name not in synthesised:
+            if master not in added:
+                faults.append(f"{name} ({master}) is not in the synthesised netlist")
+            continue
+        want_master, want_pins = synthesised[name]
+        if master != want_master:
+            faults.append(f"{name} is {master}, synthesised as {want_master}")
+        elif pins != want_pins:
+            faults.append(f"{name} connects {sorted(pins.items())}, synthesised as {sorted(want_pins.items())}")
+    for name, (master, _) in sorted(synthesised.items()):
+        if name not in routed:
+            faults.append(f"{name} ({master}) is missing from the routed design")
+    return faults
+
+
+def read_synthesised(path=SYNTHESISED, placed=PLACED, source=SOURCE):
+    """The synthesised netlist, which must be newer than the RTL."""
+    for name in (path, placed):
+        if not os.path.isfile(name):
+            raise FlowError(f"missing {name}; run make rtl first")
+        if os.path.getmtime(name) < os.path.getmtime(source):
+            raise FlowError(f"{name} is older than {source}; run make rtl first")
+    with open(path) as handle:
+        try:
+            netlist = json.load(handle)
+        except ValueError as error:
+            raise FlowError(f"{path} is not JSON: {error}") from error
+    return synthesised_cells(netlist)
+
+
+def check_cells(synthesised, routed):
+    faults = compare_cells(synthesised, routed)
+    if faults:
+        raise FlowError("the routed design is not the synthesised netlist: " + "; ".join(faults))
 
 
 def read_path(folder, name):
@@ -196,6 +281,8 @@ def main():
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
     platform_dir = os.path.join(flow_home, "platforms", PLATFORM)
+    synthesised = read_synthesised()
+    progress(f"{len(synthesised)} synthesised cells in {SYNTHESISED}")
 
     # start from an empty work folder with its own home
     base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
@@ -237,9 +324,10 @@ def main():
     electrical = 0
     cmp_slew = 0
     pulse = 0
-    for corner, liberty in CORNERS.items():
-        progress(f"OpenSTA at the {corner} corner")
+    for corner, (liberty, cmp_edge) in CORNERS.items():
+        progress(f"OpenSTA at the {corner} corner, CMP edge {cmp_edge} ns")
         corner_environment = dict(environment,
+                                  KT_CMP_EDGE=str(cmp_edge),
                                   KT_LIB=os.path.join(platform_dir, "lib", liberty),
                                   KT_ODB=read_path(results, "6_final.odb"),
                                   KT_SPEF=read_path(results, "6_final.spef"),
@@ -255,14 +343,16 @@ def main():
         electrical += counted
         cmp_slew = max(cmp_slew, exempt)
         antenna = antenna_count(text)
-        check_kept(kept_masters(text))
+        check_cells(synthesised, routed_cells(text))
 
         # check pulse widths in a session of their own
         log_path = os.path.join(work, f"pulse_{corner}.log")
         run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(FLOW_DIR, "sta_pulse.tcl")],
             log_path, corner_environment)
-        violators, figures[f"pulse_slack_{corner}_ns"] = pulse_widths(read(log_path))
+        violators, slack = pulse_widths(read(log_path))
         pulse += violators
+        if slack is not None:
+            figures[f"pulse_slack_{corner}_ns"] = slack
 
     # print the figures
     violations = route_drc + layout_drc + sum(antenna) + electrical + pulse

@@ -4,7 +4,6 @@
 read_liberty $::env(KT_LIB)
 read_db $::env(KT_ODB)
 read_sdc $::env(KT_SDC)
-set_propagated_clock [all_clocks]
 read_spef $::env(KT_SPEF)
 
 # report paths, limits and exceptions
@@ -38,9 +37,16 @@ foreach pin [get_pins -of_objects [get_nets CMP] -filter "direction == input"] {
 # print the figures for the bench
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
-foreach name {u_pa_delay u_pb_delay} {
-  set instance [[ord::get_db_block] findInst $name]
-  if {$instance ne "NULL"} {
-    puts "kt_cell $name [[$instance getMaster] getName]"
+
+# list every cell with its master and signal connections
+foreach instance [[ord::get_db_block] getInsts] {
+  set master [$instance getMaster]
+  set name [$instance getName]
+  puts "kt_inst $name [$master getName] [$master getType]"
+  foreach iterm [$instance getITerms] {
+    set net [$iterm getNet]
+    if {$net ne "NULL" && [$net getSigType] eq "SIGNAL"} {
+      puts "kt_pin $name [[$iterm getMTerm] getName] [$net getName]"
+    }
   }
 }

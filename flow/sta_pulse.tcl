@@ -11,8 +11,10 @@ foreach command {set_max_delay set_min_delay set_false_path set_multicycle_path}
   proc $command {args} {}
 }
 read_sdc $::env(KT_SDC)
-set_propagated_clock [all_clocks]
 read_spef $::env(KT_SPEF)
+
+# count the latches and flip-flops whose pulse widths are checked
+puts "kt_registers [llength [all_registers]]"
 
 # report every pulse width check
 puts "kt_section pulse"

@@ -318,6 +318,20 @@ def gate_events(record, windows, levels, supply):
     return events
 
 
+def schmitt_edges(record, windows, supply):
+    """20% to 80% time of CMP at each edge: rising into phase A, falling into phase B."""
+    time = kt_measure.column(record, "time")
+    cmp = kt_measure.column(record, "cmp")
+    spans = {}
+    for edge, rising in (("to_phase_a", True), ("to_phase_b", False)):
+        start, stop, _ = windows[edge]
+        inside = (time >= start) & (time <= stop)
+        low = one_crossing(time[inside], cmp[inside], EDGE_LOW * supply, rising, f"CMP at the {edge} edge")
+        high = one_crossing(time[inside], cmp[inside], EDGE_HIGH * supply, rising, f"CMP at the {edge} edge")
+        spans[edge] = abs(high - low)
+    return spans
+
+
 def dead_times(events):
     figures = {}
     for name, edge, first, second in DEAD_TIMES:
@@ -368,6 +382,7 @@ def main():
             "to_phase_b": (times["rise_start"], times["stop"], TO_PHASE_B),
         }
         figures = dead_times(gate_events(record, windows, levels, vdd))
+        schmitt = schmitt_edges(record, windows, vdd)
     except (kt_sim.SimulationError, kt_measure.MeasureError) as error:
         print(f"deadtime_bench: {error}", file=sys.stderr)
         return 1
@@ -376,6 +391,8 @@ def main():
     figures["vth_reset_v"] = levels["reset"]
     figures["cmp_rise_ns"] = edges["outrise"]["span"] * 1e9
     figures["cmp_fall_ns"] = edges["outfall"]["span"] * 1e9
+    figures["schmitt_rise_ns"] = schmitt["to_phase_a"] * 1e9
+    figures["schmitt_fall_ns"] = schmitt["to_phase_b"] * 1e9
     kt_measure.print_figures(figures)
     return 0
 

@@ -129,6 +129,23 @@ def test_glitch_static_gate_and_missing_gate_fail():
         db.dead_times({"to_phase_a": {"pa": 1.0}})
 
 
+def test_schmitt_edges_known_answer_and_direction():
+    print("CMP edges: 12 ns rising into phase A and 30 ns falling into phase B; inverted or missing CMP fails")
+    time = np.arange(0.0, 200e-9, 0.1e-9)
+    record = {"time": time, "v(cmp)": np.where(time < 100e-9, ramp(time, 40e-9, True, 20e-9),
+                                               ramp(time, 150e-9, False, 50e-9))}
+    windows = {"to_phase_a": (0.0, 100e-9, db.TO_PHASE_A), "to_phase_b": (100e-9, 200e-9, db.TO_PHASE_B)}
+    spans = db.schmitt_edges(record, windows, SUPPLY)
+    assert spans["to_phase_a"] == pytest.approx(12e-9, rel=1e-3)
+    assert spans["to_phase_b"] == pytest.approx(30e-9, rel=1e-3)
+    record["v(cmp)"] = SUPPLY - record["v(cmp)"]
+    with pytest.raises(km.MeasureError):
+        db.schmitt_edges(record, windows, SUPPLY)
+    del record["v(cmp)"]
+    with pytest.raises(km.MeasureError):
+        db.schmitt_edges(record, windows, SUPPLY)
+
+
 # Thresholds
 
 def subthreshold(gate, threshold, target, slope=0.035):

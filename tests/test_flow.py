@@ -1,6 +1,7 @@
 # Flow script parser tests
 
 import importlib.util
+import json
 import os
 
 import pytest
@@ -9,6 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = importlib.util.spec_from_file_location("run_flow", os.path.join(ROOT, "flow", "run_flow.py"))
 flow = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(flow)
+
+CASES = os.path.join(ROOT, "tests", "cases")
 
 ROUTE_LOG = """[INFO DRT-0199]   Number of violations = 9.
 [INFO DRT-0199]   Number of violations = 2.
@@ -63,7 +66,8 @@ kt_cmp_receiver _14_/A
 kt_cmp_receiver _13_/B
 """
 
-PULSE = """kt_section pulse
+PULSE = """kt_registers 3
+kt_section pulse
                                       Required    Actual
 Pin                                      Width     Width     Slack
 ------------------------------------------------------------------
@@ -223,9 +227,9 @@ def test_pulse_widths_count_and_worst():
 
 
 def test_pulse_widths_empty_or_garbled_fails():
-    print("a report without checks or with a garbled line fails")
+    print("a report of registers without checks or with a garbled line fails")
     with pytest.raises(flow.FlowError, match="no pulse"):
-        flow.pulse_widths("kt_section pulse\n\nkt_section end\n")
+        flow.pulse_widths("kt_registers 2\nkt_section pulse\n\nkt_section end\n")
     with pytest.raises(flow.FlowError, match="unparsed"):
         flow.pulse_widths(PULSE.replace("-1.3840", "-"))
 
@@ -236,13 +240,118 @@ def test_cmp_receivers_missing_fails():
         flow.cmp_receivers(ELECTRICAL.replace("kt_cmp_receiver", "receiver"))
 
 
-# Kept cells
+def test_pulse_widths_without_registers():
+    print("a design without registers has no pulse width to check, one with registers must have some")
+    empty = "kt_registers 0\nkt_section pulse\n\nkt_section end\n"
+    assert flow.pulse_widths(empty) == (0, None)
+    with pytest.raises(flow.FlowError, match="no pulse"):
+        flow.pulse_widths(empty.replace("kt_registers 0", "kt_registers 2"))
+    with pytest.raises(flow.FlowError, match="register count"):
+        flow.pulse_widths(empty.replace("kt_registers 0\n", ""))
 
-def test_kept_cells_must_keep_their_master():
-    print("the delay cells must be present on the delay master")
-    good = "kt_cell u_pa_delay sg13g2_dlygate4sd3_1\nkt_cell u_pb_delay sg13g2_dlygate4sd3_1\n"
-    flow.check_kept(flow.kept_masters(good))
+
+# Routed cells against the synthesised netlist
+
+ROUTED = """kt_inst u_nand sg13g2_nand2_1 CORE
+kt_pin u_nand A A
+kt_pin u_nand B B
+kt_pin u_nand Y _abc_1_n5
+kt_inst u_inv sg13g2_inv_1 CORE
+kt_pin u_inv Y Y
+kt_pin u_inv A _abc_1_n5
+kt_inst FILLER_0_1 sg13g2_fill_2 CORE_SPACER
+kt_inst ANTENNA_1 sg13g2_antennanp CORE_ANTENNACELL
+kt_pin ANTENNA_1 A _abc_1_n5
+"""
+
+
+def small_netlist():
+    with open(os.path.join(CASES, "netlist_small.json")) as handle:
+        return flow.synthesised_cells(json.load(handle), top="kt_small")
+
+
+def test_synthesised_cells_known_answer():
+    print("read two synthesised cells with their masters and nets")
+    assert small_netlist() == {
+        "u_nand": ("sg13g2_nand2_1", {"A": "A", "B": "B", "Y": "_abc_1_n5"}),
+        "u_inv": ("sg13g2_inv_1", {"A": "_abc_1_n5", "Y": "Y"}),
+    }
+
+
+def test_routed_design_equal_to_synthesis_passes():
+    print("the same cells with a filler and an antenna diode beside them pass")
+    routed = flow.routed_cells(ROUTED)
+    assert routed["u_inv"] == ("sg13g2_inv_1", {"A": "_abc_1_n5", "Y": "Y"})
+    assert flow.compare_cells(small_netlist(), routed) == []
+    flow.check_cells(small_netlist(), routed)
+
+
+@pytest.mark.parametrize("change, words", [
+    (ROUTED + "kt_inst output12 sg13g2_buf_1 CORE\nkt_pin output12 A Y\nkt_pin output12 X Y_out\n", "output12"),
+    (ROUTED + "kt_inst hold3 sg13g2_dlygate4sd3_1 CORE\n", "hold3"),
+    (ROUTED + "kt_inst DECAP_1 sg13g2_decap_4 CORE_SPACER\n", "DECAP_1"),
+    (ROUTED + "kt_inst TIE_1 sg13g2_tiehi CORE\n", "TIE_1"),
+    (ROUTED.replace("u_inv sg13g2_inv_1", "u_inv sg13g2_inv_2"), "u_inv is sg13g2_inv_2"),
+    (ROUTED.replace("kt_pin u_inv A _abc_1_n5", "kt_pin u_inv A net7"), "u_inv connects"),
+    (ROUTED.replace("kt_pin u_nand B B\n", ""), "u_nand connects"),
+    ("".join(line + "\n" for line in ROUTED.splitlines() if "u_nand" not in line), "u_nand"),
+])
+def test_routed_design_that_differs_fails(change, words):
+    print(f"an added buffer, hold cell, decap or tie, a resized cell, a moved or lost pin or a lost cell fails: {words}")
+    routed = flow.routed_cells(change)
+    faults = flow.compare_cells(small_netlist(), routed)
+    assert len(faults) == 1 and words in faults[0]
+    with pytest.raises(flow.FlowError, match=words):
+        flow.check_cells(small_netlist(), routed)
+
+
+def test_routed_listing_garbled_fails():
+    print("an empty listing, a repeated cell or a pin of an unlisted cell fails")
     with pytest.raises(flow.FlowError):
-        flow.check_kept(flow.kept_masters("kt_cell u_pa_delay sg13g2_dlygate4sd3_1\n"))
+        flow.routed_cells("kt_section end\n")
+    with pytest.raises(flow.FlowError, match="twice"):
+        flow.routed_cells(ROUTED + "kt_inst u_inv sg13g2_inv_1 CORE\n")
+    with pytest.raises(flow.FlowError, match="unlisted"):
+        flow.routed_cells(ROUTED + "kt_pin u_buf A Y\n")
+
+
+def test_synthesised_netlist_garbled_fails():
+    print("a netlist without the top, with a constant pin or without cells fails")
+    with open(os.path.join(CASES, "netlist_small.json")) as handle:
+        netlist = json.load(handle)
     with pytest.raises(flow.FlowError):
-        flow.check_kept(flow.kept_masters(good.replace("dlygate4sd3_1\nkt_cell u_pb", "buf_1\nkt_cell u_pb")))
+        flow.synthesised_cells(netlist, top="kt_ctrl")
+    constant = json.loads(json.dumps(netlist))
+    constant["modules"]["kt_small"]["cells"]["u_inv"]["connections"]["A"] = ["0"]
+    with pytest.raises(flow.FlowError, match="u_inv"):
+        flow.synthesised_cells(constant, top="kt_small")
+    empty = json.loads(json.dumps(netlist))
+    empty["modules"]["kt_small"]["cells"] = {}
+    with pytest.raises(flow.FlowError, match="no cell"):
+        flow.synthesised_cells(empty, top="kt_small")
+
+
+def test_synthesised_netlist_missing_or_stale_fails(tmp_path):
+    print("a missing, stale or unreadable synthesised netlist fails")
+    source = tmp_path / "kt_ctrl.sv"
+    netlist = tmp_path / "kt_ctrl.json"
+    placed = tmp_path / "kt_ctrl.v"
+    source.write_text("module kt_ctrl; endmodule\n")
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.read_synthesised(str(netlist), str(placed), str(source))
+    with open(os.path.join(CASES, "netlist_small.json")) as handle:
+        text = handle.read().replace("kt_small", "kt_ctrl")
+    netlist.write_text(text)
+    placed.write_text("module kt_ctrl; endmodule\n")
+    os.utime(source, (1000, 1000))
+    os.utime(netlist, (2000, 2000))
+    os.utime(placed, (2000, 2000))
+    assert set(flow.read_synthesised(str(netlist), str(placed), str(source))) == {"u_nand", "u_inv"}
+    os.utime(placed, (500, 500))
+    with pytest.raises(flow.FlowError, match="older"):
+        flow.read_synthesised(str(netlist), str(placed), str(source))
+    os.utime(placed, (2000, 2000))
+    netlist.write_text("{ not json")
+    os.utime(netlist, (2000, 2000))
+    with pytest.raises(flow.FlowError, match="not JSON"):
+        flow.read_synthesised(str(netlist), str(placed), str(source))

@@ -6,8 +6,8 @@ The first runs of the stock flow on kt_ctrl stopped in three places. The power g
 
 ## Cause
 
-The platform's grid puts TopMetal2 straps at a pitch of 75.6 µm with an offset of 13.6 µm, which a small core cannot hold. Every global connection skips an instance that is marked do not touch, and the platform connects supplies only in its grid step, after the floorplan has marked them. The tree builder traces the clock from CMP through every gate, so it follows the phase into the cross-coupled break-before-make pair and round its loop. A `set_sense -stop_propagation` in the SDC does not change what the tree builder traces.
+The platform's grid puts TopMetal2 straps at a pitch of 75.6 µm with an offset of 13.6 µm, which a small core cannot hold. Every global connection skips an instance that is marked do not touch, and the platform connects supplies only in its grid step, after the floorplan has marked them. The tree builder traced the clock from CMP through every gate, so it followed the phase into the cross-coupled break-before-make pair and round its loop.
 
 ## Fix
 
-The die is 120 µm square with the core 17.5 µm inside it. The floorplan hook connects VDD and VSS before it marks the delay cells, and releases the two clock buffers to the tree builder before the clock tree step. The tree is built on the counter clock net alone (`-clk_nets count_clock` in CTS_ARGS), because the latch enable and the output nets have one load each and need no tree.
+The die is 120 µm square with the core 17.5 µm inside it. The floorplan hook (flow/keep_cells.tcl) connects VDD and VSS before it marks any cell. The present logic holds no latch or flip-flop, and the SDC gives CMP and EN virtual clocks, so the tree builder finds no clock net (CTS-0083) and adds nothing.

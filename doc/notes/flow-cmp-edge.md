@@ -1,17 +1,15 @@
-# Slow CMP edge on the phase clock net
+# Slow CMP edge on the phase net
 
 ## Symptom
 
-Once the SDC gave CMP its real edge, the slow-corner timing of the routed design listed seven slew violations. Two were the CMP receivers, at 20 ns against the Liberty limit of 2.5 ns. The other five were the phase net, at 2.93 ns on the sg13g2_nor2b_1 output and on the four gates it drives (both break-before-make gates, the clock gate and the enable latch).
+Once the SDC gave CMP its real edge, the slow-corner timing of the routed design listed slew violations beyond the CMP receivers. With the present logic the first flow run (`signoff sim signoff/koho_tick.toml flow`, routed design at the slow Liberty corner) listed seven: u_phase/A at 20 ns against the Liberty limit of 2.5 ns, and the phase net at 2.98 ns on the output of u_phase (sg13g2_inv_1) and on the five inputs that it drives (u_run, u_enable, u_pa, u_pb and u_clk). The logic before it showed the same on its phase gate, an sg13g2_nor2b_1, at 2.93 ns.
 
 ## Cause
 
-CMP comes straight from kt_schmitt. A copy of the delay bench deck with Y loaded by three sg13g2_inv_1 and 5 fF, run in ngspice on the extracted kt_schmitt with a 2 ns step, gave 20% to 80% edges of 18.5 ns falling and 7.3 ns rising at tt, and 17.7 ns falling and 10.4 ns rising at ss_cold. The SDC therefore sets a 20 ns input transition. With that edge on its input, the smallest NOR gate cannot drive the phase net within the limit. The phase net carries the cmp clock, and repair_design never resizes a clock net, so the stock flow left it as synthesised.
+CMP comes straight from kt_schmitt. A copy of the delay bench deck with Y loaded by three sg13g2_inv_1 and 5 fF, run in ngspice on the extracted kt_schmitt with a 2 ns step, gave 20% to 80% edges of 18.5 ns falling and 7.3 ns rising at tt, and 17.7 ns falling and 10.4 ns rising at ss_cold. The dead-time bench, which feeds the extracted kt_schmitt a ramp at the comparator's own edge rate and loads it with u_phase and the top level's wiring, gives 6.6 ns rising and 14.9 ns falling at tt, 10.2 and 14.8 ns at ss_cold, and 8.8 and 27.8 ns at ff_hot (schmitt_rise_ns and schmitt_fall_ns of `signoff sim signoff/koho_tick.toml deadtime` at each corner, extracted kt_schmitt and kt_cmp). The SDC therefore sets a 20 ns input transition at the slow Liberty corner and 31 ns at the fast one. With such an edge on its input, a gate of the smallest drive cannot drive five loads within the limit. The earlier flow mended this with a floorplan hook that upsized the phase gate, so the routed netlist was not the one that the transistor benches simulate.
 
 ## Fix
 
-The floorplan hook (flow/keep_cells.tcl) replaces the driver of the enable latch's GATE_N with the next drive strength of the same cell and marks it do not touch. The phase net then stays within the limit at both corners.
+The phase inverter is placed in the RTL at drive strength 2 (u_phase is sg13g2_inv_2, two transistors as before), so the benches simulate the gate that the flow routes. The phase net stays within the limit at both corners, and the flow changes no cell.
 
-The two CMP receivers still see 20 ns, because no kit cell accepts an edge that slow. The bench prints them as cmp_slew_pins and leaves them out of the violation count. It leaves out only their slew, and every other limit on those pins still counts. The transistor-level benches run kt_ctrl from the real Schmitt trigger output, so they cover how these gates behave on that edge.
-
-If the RTL placed the phase gate by hand at drive strength 2, the hook would not be needed.
+u_phase/A still sees 20 ns or 31 ns, because no kit cell accepts an edge that slow. The bench prints it as cmp_slew_pins and leaves it out of the violation count. It leaves out only that slew, and every other limit on the pin still counts. The transistor-level benches run kt_ctrl from the real Schmitt trigger output, so they cover how this gate behaves on that edge.
