@@ -40,6 +40,7 @@ module kt_osc (
   real tc_t_d = 0.0;
   real t_release = 0.0;       // logic release delay not in the gate models
   real bias_start = 80.0e-6;
+  real bgood_fall = 0.6e-9;   // RUN fall or supply loss to the BGOOD fall
   real vdd_min = 0.9;
 
   // per-phase scratch
@@ -143,6 +144,7 @@ module kt_osc (
     else if (name == "tc_t_d") tc_t_d = value;
     else if (name == "t_release") t_release = value;
     else if (name == "bias_start") bias_start = value;
+    else if (name == "bgood_fall") bgood_fall = value;
     else if (name == "vdd_min") vdd_min = value;
     else $fatal(1, "kt_osc: %s:%0d names no parameter: %s", path, number, name);
   endtask
@@ -170,24 +172,24 @@ module kt_osc (
   endfunction
 
   // phase A: C1 released with PA high, CMP falls at the end
-  always @(negedge RA) begin : ramp_a
-    if (PA === 1'b1 && RUN === 1'b1) begin
-      if (BGOOD !== 1'b1) @(posedge BGOOD);
-      phase_ns_a = phase_ns(1'b0);
-      #(phase_ns_a) CMP = 1'b0;
-    end
+  // The ramps wait on levels, so a release that is already present when RUN
+  // rises, or at time zero, starts its ramp too.
+  always begin : ramp_a
+    wait (RA === 1'b0 && PA === 1'b1 && RUN === 1'b1);
+    phase_ns_a = phase_ns(1'b0);
+    #(phase_ns_a) CMP = 1'b0;
+    wait (RA !== 1'b0 || PA !== 1'b1 || RUN !== 1'b1);
   end
 
   always @(posedge RA or negedge PA or negedge RUN)
     disable ramp_a;
 
   // phase B: C2 released with PB high, CMP rises at the end
-  always @(negedge RB) begin : ramp_b
-    if (PB === 1'b1 && RUN === 1'b1) begin
-      if (BGOOD !== 1'b1) @(posedge BGOOD);
-      phase_ns_b = phase_ns(1'b1);
-      #(phase_ns_b) CMP = 1'b1;
-    end
+  always begin : ramp_b
+    wait (RB === 1'b0 && PB === 1'b1 && RUN === 1'b1);
+    phase_ns_b = phase_ns(1'b1);
+    #(phase_ns_b) CMP = 1'b1;
+    wait (RB !== 1'b0 || PB !== 1'b1 || RUN !== 1'b1);
   end
 
   always @(posedge RB or negedge PB or negedge RUN)
@@ -204,10 +206,11 @@ module kt_osc (
     wait (RUN !== 1'b1 || vdd < vdd_min);
   end
 
+  // drop BGOOD after its own delay
   always @(RUN or vdd)
     if (RUN !== 1'b1 || vdd < vdd_min) begin
       disable bias_timer;
-      BGOOD = 1'b0;
+      BGOOD <= #(1.0e9 * bgood_fall) 1'b0;
     end
 
 endmodule

@@ -42,7 +42,9 @@ CHARGE_LEVELS = (0.0, 0.1, 0.2, 0.3, 0.4)
 VBP_LOAD_UNITS = 10
 RUNNING_CURRENT = 5e-9
 
-# logic run: CMP edges from the Schmitt trigger
+# logic run: EN, then BGOOD, then CMP edges from the Schmitt trigger
+LOGIC_EN_US = 2.0
+LOGIC_BGOOD_US = 3.0
 LOGIC_FALL_US = 5.0
 LOGIC_RISE_US = 10.0
 LOGIC_STOP_US = 13.0
@@ -572,18 +574,20 @@ def logic_deck(env, code, temp):
     swing = 30e-9
     drive = pwl([(0, 0), (fall, 0), (fall + swing, vdd), (rise, vdd), (rise + swing, 0)])
     supply = pwl([(0, 0), (1e-6, vdd)])
+    # C1 is held until EN and then BGOOD are high, as after a start of the bias
+    enable = pwl([(0, 0), (LOGIC_EN_US * 1e-6, 0), (LOGIC_EN_US * 1e-6 + 2e-9, vdd)])
+    bias = pwl([(0, 0), (LOGIC_BGOOD_US * 1e-6, 0), (LOGIC_BGOOD_US * 1e-6 + 2e-9, vdd)])
     lines = [deck_header(env, f"logic release delay, code {code}", temp)]
     lines += [
         f"vdd vdd 0 {supply}",
-        f"ven en_source 0 pulse(0 {vdd:g} 2u 2n 2n 1 2)",
+        f"ven en_source 0 {enable}",
         "ren en_source en 1k",
-        f"vbgood bgood_source 0 {supply}",
+        f"vbgood bgood_source 0 {bias}",
         f"rbgood bgood_source bgood {DRIVE_OHMS}",
         f"va a_source 0 {drive}",
         "ra_source a_source a 10k",
         "xschmitt vdd 0 a cmp kt_schmitt",
-        "xctrl vdd 0 en bgood cmp trim6 trim5 trim4 trim3 trim2 trim1 trim0 run pa pb ra rb t0 t1 t2 "
-        "b0 b1 b2 b3 b4 clk rdy kt_ctrl",
+        "xctrl vdd 0 en bgood cmp trim6 trim5 run pa pb ra rb t0 t1 t2 clk rdy kt_ctrl",
         "xswitches 0 c1 c2 r v1 v2 pa pb ra rb kt_switches",
         "cc1 c1 0 2.4p",
         "cc2 c2 0 2.4p",
@@ -594,7 +598,7 @@ def logic_deck(env, code, temp):
         "cclk clk 0 20f",
         "crdy rdy 0 10f",
     ]
-    for pin in range(7):
+    for pin in (5, 6):
         level = vdd * ((code >> pin) & 1)
         lines += [f"vtrim{pin} trim{pin}_source 0 {pwl([(0, 0), (1e-6, level)])}",
                   f"rtrim{pin} trim{pin}_source trim{pin} 10k"]
@@ -615,8 +619,10 @@ def logic_figures(record, vdd):
     rise = LOGIC_RISE_US * 1e-6
     signal = {name: kt_measure.column(record, name) for name in ("cmp", "pa", "pb", "ra", "rb")}
 
-    # phase A before the CMP fall, phase B before the CMP rise
-    for moment, levels in ((fall - 0.1e-6, {"pa": 1, "pb": 0, "ra": 0, "rb": 1}),
+    # C1 held before BGOOD, phase A before the CMP fall, phase B before the CMP rise
+    held = (LOGIC_BGOOD_US - 0.5) * 1e-6
+    for moment, levels in ((held, {"pa": 1, "pb": 0, "ra": 1, "rb": 1}),
+                           (fall - 0.1e-6, {"pa": 1, "pb": 0, "ra": 0, "rb": 1}),
                            (rise - 0.1e-6, {"pa": 0, "pb": 1, "ra": 1, "rb": 0})):
         for name, level in levels.items():
             value = float(np.interp(moment, time, signal[name]))

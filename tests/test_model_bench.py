@@ -302,13 +302,14 @@ def logic_record(release_b, release_a, vdd=1.2):
     def level(condition):
         return np.where(condition, vdd, 0.0)
 
+    released = bench.LOGIC_BGOOD_US * 1e-6 + 5e-9
     phase_b = (time > fall) & (time < rise)
     return {
         "time": time,
         "cmp": level(~phase_b),
         "pa": level(~phase_b),
         "pb": level(phase_b),
-        "ra": level((time > fall) & (time < rise + release_a)),
+        "ra": level((time < released) | ((time > fall) & (time < rise + release_a))),
         "rb": level(~((time > fall + release_b) & (time < rise))),
     }
 
@@ -327,6 +328,14 @@ def test_logic_figures_wrong_phase_fails():
     print("logic that holds PB low in phase B")
     record = logic_record(3e-9, 4e-9)
     record["pb"] = np.zeros(record["time"].shape)
+    with pytest.raises(bench.BenchError):
+        bench.logic_figures(record, 1.2)
+
+
+def test_logic_figures_early_release_fails():
+    print("logic that releases C1 before BGOOD")
+    record = logic_record(3e-9, 4e-9)
+    record["ra"] = np.where(record["time"] < bench.LOGIC_FALL_US * 1e-6, 0.0, record["ra"])
     with pytest.raises(bench.BenchError):
         bench.logic_figures(record, 1.2)
 

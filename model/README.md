@@ -4,7 +4,11 @@ model/kt_osc.sv models the analog core (bias, mirrors, resistor and capacitor ar
 
     T_phase = C (V_R ± V_os - V_start) / I_C + t_release + t_d,   V_R = I_R R (1 + v_r_shift),   V_start = I_C r_on + q_release / C
 
-where the sign of V_os is positive in phase A and negative in phase B, so the offset cancels in the period. The charging current also falls slightly with the ramp voltage (ic_slope), and the ramp time is then the integral of C/I_C from V_start to the threshold. Every parameter takes a linear temperature coefficient about temp_ref, and the model reads the temperature from its real input temp_c. The supply (real input vdd) only starts and stops the bias.
+where the sign of V_os is positive in phase A and negative in phase B, so the offset cancels in the period. The charging current also falls slightly with the ramp voltage (ic_slope), and the ramp time is then the integral of C/I_C from V_start to the threshold. Every parameter takes a linear temperature coefficient about temp_ref, and the model reads the temperature from its real input temp_c.
+
+A ramp starts whenever its capacitor is released (RA or RB low) while its input switch is closed (PA or PB high) and RUN is high, and it is cut short when any of them changes. The model does not wait for the bias itself, because the logic holds C1 at ground until EN and BGOOD are high. A release that the logic gives too early therefore shows up as an early CLK edge in the logic testbench. With RUN low the core holds CMP high.
+
+The model raises BGOOD bias_start after RUN is high with the supply (real input vdd) at vdd_min or above, and drops it bgood_fall after RUN falls or the supply goes below vdd_min. The supply does nothing else in the model, and a ramp that runs when BGOOD falls finishes at its usual time.
 
 ## Parameters
 
@@ -23,6 +27,9 @@ You pass the parameter file with `+params=FILE`. It holds one `name = value` per
 | t_d, tc_t_d | comparator, Schmitt trigger and their loads | node run, mean decision delay from the crossing to CMP at half the supply |
 | t_release | logic delay from a CMP edge to the release of the next capacitor | logic run, synthesised logic at transistor level |
 | bias_start, vdd_min | bias start time and the supply below which the bias stops | defaults only |
+| bgood_fall | BGOOD fall after RUN falls or the supply is lost | default only, see below |
+
+The default bgood_fall of 0.6 ns is the BGOOD fall delay of kt_bias on transistors. When RUN falls, one inverter on EN turns on the minimum NMOS that pulls the detector node DET low, and two inverters drive BGOOD. A transient of kt_bias alone at tt (1.2 V, 27 °C), with RUN driven through 2 kΩ by a 2 ns edge and BGOOD loaded by the kit's a21o enable gate and 2 fF, gave 0.58 ns from RUN to BGOOD at half the supply with a 0.2 ns step. That run is a scratch deck and is not part of the sign-off benches. The delay matters to the logic testbench only because it must be longer than the 0.1 ns at which the testbench samples RDY after EN falls, so that an enable taken from BGOOD alone is caught.
 
 ## Model bench
 
