@@ -413,9 +413,8 @@ def node_deck(env, code, other, temp, bias, third_ramp=True):
         "xswitches 0 c1 c2 r v1 v2 pa pb ra rb kt_switches",
         "xcmp vdd 0 v1 v2 vbp run cmpout kt_cmp",
         "xschmitt vdd 0 cmpout cmp kt_schmitt",
-        # the logic's two input gates on CMP and its own wire, as build/rtl/kt_ctrl.sp has them
-        "xload_phase phase cmp run vdd 0 sg13g2_nor2b_1",
-        "xload_clear run_clear run cmp vdd 0 sg13g2_nand2b_1",
+        # the logic's one input gate on CMP and its own wire, as build/rtl/kt_ctrl.sp has them
+        "xload_phase phase cmp vdd 0 sg13g2_inv_1",
         "cload_wire cmp 0 1f",
     ]
     for pin, level in enumerate(coarse_levels(code // 32, vdd)):
