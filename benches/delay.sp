@@ -96,12 +96,12 @@ xcfall4 rampfall 0 cap_cmim w=20.04u l=20.04u
 * INP ramps against the level, OUT rises and Y falls
 xcmprise vdd 0 ramprise ref vbp run outrise kt_cmp
 xschrise vdd 0 outrise yrise kt_schmitt
-xloadrise loadrise yrise vdd 0 sg13g2_inv_1
+xloadrise loadrise yrise vdd 0 sg13g2_inv_2
 
 * INN ramps against the level, OUT falls and Y rises
 xcmpfall vdd 0 ref rampfall vbp run outfall kt_cmp
 xschfall vdd 0 outfall yfall kt_schmitt
-xloadfall loadfall yfall vdd 0 sg13g2_inv_1
+xloadfall loadfall yfall vdd 0 sg13g2_inv_2
 
 .control
 let worst = 0

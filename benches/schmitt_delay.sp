@@ -15,7 +15,7 @@ xramprise vdd vbprise ramprise resetrisesource neg ramp
 xrefrise levelsource refrise reference
 xcmprise vdd 0 ramprise refrise vbprise en arise kt_cmp
 xschrise vdd 0 arise yrise kt_schmitt
-xlogicrise logicrise yrise vdd vdd 0 sg13g2_nor2b_1
+xlogicrise logicrise yrise vdd 0 sg13g2_inv_2
 
 * comparator OUT falls into A, Y rises
 vresetfall resetfallsource 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
@@ -23,7 +23,7 @@ xrampfall vdd vbpfall rampfall resetfallsource neg ramp
 xreffall levelsource reffall reference
 xcmpfall vdd 0 reffall rampfall vbpfall en afall kt_cmp
 xschfall vdd 0 afall yfall kt_schmitt
-xlogicfall logicfall yfall vdd vdd 0 sg13g2_nor2b_1
+xlogicfall logicfall yfall vdd 0 sg13g2_inv_2
 
 .control
 save v(half) v(arise) v(yrise) v(afall) v(yfall)

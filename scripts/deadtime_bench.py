@@ -148,14 +148,14 @@ Cw_r r 0 5f
 * C1 rises through R: OUT rises
 xcmprise vdd 0 c1 r vbp run outrise kt_cmp
 xschmittrise vdd 0 outrise yrise kt_schmitt
-xphaserise phaserise yrise vdd 0 sg13g2_inv_1
+xphaserise phaserise yrise vdd 0 sg13g2_inv_2
 Cw_outrise outrise 0 1f
 Cw_yrise yrise 0 3f
 
 * C2 rises through R: OUT falls
 xcmpfall vdd 0 r c2 vbp run outfall kt_cmp
 xschmittfall vdd 0 outfall yfall kt_schmitt
-xphasefall phasefall yfall vdd 0 sg13g2_inv_1
+xphasefall phasefall yfall vdd 0 sg13g2_inv_2
 Cw_outfall outfall 0 1f
 Cw_yfall yfall 0 3f
 
@@ -200,7 +200,7 @@ xswitches 0 c1 c2 r v1 v2 pa pb ra rb kt_switches
 * comparator on V1 and V2, with its next stage
 xcmp vdd 0 v1 v2 vbp run cmp_load kt_cmp
 xcmp_load vdd 0 cmp_load cmp_load_y kt_schmitt
-xcmp_load_phase cmp_load_phase cmp_load_y vdd 0 sg13g2_inv_1
+xcmp_load_phase cmp_load_phase cmp_load_y vdd 0 sg13g2_inv_2
 
 * comparator output edges into the Schmitt trigger
 vcmpout cmpout_source 0 {ramp_source(vdd, edges)}

@@ -347,7 +347,7 @@ cw_vbp_cmp vbp_cmp vdd 5f
 cw_iref_cmp iref_cmp vdd 5f
 xcmp vdd 0 v1 v2 vbp_cmp tie_high cmpout kt_cmp
 xschmitt vdd 0 cmpout cmp kt_schmitt
-xload cmp_b cmp vdd 0 sg13g2_inv_1
+xload cmp_b cmp vdd 0 sg13g2_inv_2
 cw_v1 v1 0 2f
 cw_v2 v2 0 2f
 cw_cmpout cmpout 0 1f

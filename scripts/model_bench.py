@@ -414,7 +414,7 @@ def node_deck(env, code, other, temp, bias, third_ramp=True):
         "xcmp vdd 0 v1 v2 vbp run cmpout kt_cmp",
         "xschmitt vdd 0 cmpout cmp kt_schmitt",
         # the logic's one input gate on CMP and its own wire, as build/rtl/kt_ctrl.sp has them
-        "xload_phase phase cmp vdd 0 sg13g2_inv_1",
+        "xload_phase phase cmp vdd 0 sg13g2_inv_2",
         "cload_wire cmp 0 1f",
     ]
     for pin, level in enumerate(coarse_levels(code // 32, vdd)):

@@ -2,7 +2,6 @@
 
 import math
 import os
-import shutil
 import sys
 
 import numpy as np
@@ -342,10 +341,6 @@ def test_logic_figures_early_release_fails():
 
 # The model itself
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
-
-
-@needs_icarus
 def test_model_period_matches_its_equations(tmp_path):
     print("model period against the phase equations")
     values = {"r_base": 5e6, "r_seg0": 1e6, "r_seg1": 1e6, "r_seg2": 1e6, "c_base": 2.0e-12, "c_lsb": 10e-15,
@@ -362,7 +357,6 @@ def test_model_period_matches_its_equations(tmp_path):
     assert period == pytest.approx(ramp + 2 * (100e-9 + 2e-9), rel=1e-6)
 
 
-@needs_icarus
 def test_model_rejects_a_garbled_parameter_file(tmp_path):
     print("model run with an unknown parameter")
     path = tmp_path / "kt_osc.params"
