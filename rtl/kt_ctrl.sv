@@ -12,7 +12,7 @@ module kt_ctrl (
   output logic RDY
 );
 
-  logic phase, enable;
+  logic phase, hold, keep, go, ready;
   logic pa_half, pa_delayed, pb_half, pb_delayed;
 
   // Every cell on the phase, release, RUN and output paths is placed by hand
@@ -23,19 +23,28 @@ module kt_ctrl (
   // CMP comes from the Schmitt trigger with edges of tens of ns, so it drives
   // this inverter alone and every other gate sees a restored edge. Phase B is
   // CMP low, and the stopped core holds CMP high. Drive strength 2 keeps the
-  // five loads of the phase within the Liberty slew limit at the slow corner.
+  // loads of the phase within the Liberty slew limit at the slow corner.
   (* keep *) sg13g2_inv_2 u_phase (.A(CMP), .Y(phase));
 
-  // run to the end of phase B
-  // A fall of EN in phase B keeps RUN high until CMP rises.
-  (* keep *) sg13g2_or2_1 u_run (.A(EN), .B(phase), .X(RUN));
+  // stop only where phase B ends
+  // A fall of EN in phase A would race a swap that the comparator has already
+  // begun, and cut RUN for the tens of ns that CMP takes to fall. EN is
+  // therefore taken in phase B only, and RUN falls at the first end of phase
+  // B with EN low, where the stopped core agrees with the phase. Before the
+  // bias runs no swap can come, so BGOOD low lets EN stop the core at once.
+  (* keep *) sg13g2_dlhrq_1 u_hold (.D(EN), .GATE(phase), .RESET_B(BGOOD), .Q(hold));
+  (* keep *) sg13g2_or2_1 u_keep (.A(EN), .B(hold), .X(keep));
+  (* keep *) sg13g2_or2_1 u_run (.A(keep), .B(phase), .X(RUN));
 
-  // enable the oscillator
-  // C1 is held at ground until EN and BGOOD are high, so phase A starts whole
-  // and phase B never starts before the bias runs. The enable changes only in
-  // phase A, because phase B forces it high, so no input can shorten a CLK
-  // pulse and every output is a function of the inputs alone.
-  (* keep *) sg13g2_a21o_1 u_enable (.A1(EN), .A2(BGOOD), .B1(phase), .X(enable));
+  // release C1 once the bias runs
+  // C1 is held at ground until the bias runs, so phase A starts whole and
+  // phase B cannot start from a released C1 before BGOOD.
+  (* keep *) sg13g2_and2_1 u_go (.A(keep), .B(BGOOD), .X(go));
+
+  // take RDY while CLK is low
+  // RDY rises with the release of C1 and falls at the start of phase A after
+  // a stop, or at once when BGOOD falls.
+  (* keep *) sg13g2_dllrq_1 u_ready (.D(go), .GATE_N(phase), .RESET_B(BGOOD), .Q(ready));
 
   // break-before-make phase drivers
   // Two delay cells in each chain set the dead time and the release order.
@@ -47,12 +56,15 @@ module kt_ctrl (
   (* keep *) sg13g2_dlygate4sd3_1 u_pb_delay2 (.A(pb_half), .X(pb_delayed));
 
   // release each capacitor after it is connected
-  (* keep *) sg13g2_nand2_1 u_ra (.A(pa_delayed), .B(enable), .Y(RA));
-  (* keep *) sg13g2_inv_1 u_rb (.A(pb_delayed), .Y(RB));
+  // C2 is held too while BGOOD is low, because a failing bias lowers V_R
+  // under a charged C2 and would end phase B early. Phase B then restarts
+  // whole when the bias returns.
+  (* keep *) sg13g2_nand2_1 u_ra (.A(pa_delayed), .B(go), .Y(RA));
+  (* keep *) sg13g2_nand2_1 u_rb (.A(pb_delayed), .B(BGOOD), .Y(RB));
 
   // drive the outputs
   (* keep *) sg13g2_buf_2 u_clk (.A(phase), .X(CLK));
-  (* keep *) sg13g2_buf_1 u_rdy (.A(enable), .X(RDY));
+  (* keep *) sg13g2_buf_1 u_rdy (.A(ready), .X(RDY));
 
   // trim decoding: Tk high shorts coarse segment k
   assign T0 = ~(TRIM6 | TRIM5);
