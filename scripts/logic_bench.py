@@ -14,10 +14,11 @@ ICARUS_VERSION = "13."
 SKIPPED = re.compile(r"sorry: ifnone with an edge-sensitive path is not supported")
 ERROR = re.compile(r"(?i)\berror\b|\bfatal\b|syntax|unable|not found|unknown module|sorry")
 
+# failures is the sum over both testbenches
 BENCHES = (
-    {"name": "kt_ctrl_tb", "figure": "failures",
+    {"name": "kt_ctrl_tb", "figures": ["failures"],
      "sources": ["tb/kt_ctrl_tb.sv", "model/koho_tick.sv", "model/kt_osc.sv", "rtl/kt_ctrl.sv"]},
-    {"name": "kt_ctrl_reset_tb", "figure": "reset_unknowns",
+    {"name": "kt_ctrl_reset_tb", "figures": ["reset_unknowns", "failures"],
      "sources": ["tb/kt_ctrl_reset_tb.sv", "rtl/kt_ctrl.sv"]},
 )
 
@@ -66,7 +67,7 @@ def read_figure(output, figure):
 
 
 def run_bench(folder, bench, models):
-    """Compile and run one testbench in the folder; return its figure."""
+    """Compile and run one testbench in the folder; return its figures by name."""
     name = bench["name"]
     sources = [os.path.join(ROOT, path) for path in bench["sources"]]
     for path in sources:
@@ -98,7 +99,19 @@ def run_bench(folder, bench, models):
     for line in output.splitlines():
         if line.startswith("FAIL"):
             print(f"logic_bench: {name}: {line}", flush=True)
-    return read_figure(output, bench["figure"])
+    figures = {figure: read_figure(output, figure) for figure in bench["figures"]}
+    for figure, value in figures.items():
+        print(f"logic_bench: {name}: {figure} {value}", flush=True)
+    return figures
+
+
+def total_figures(results):
+    """Sum each figure over the testbenches that print it."""
+    totals = {}
+    for figures in results:
+        for figure, value in figures.items():
+            totals[figure] = totals.get(figure, 0) + value
+    return totals
 
 
 def main(argv=None):
@@ -108,7 +121,7 @@ def main(argv=None):
             raise BenchError(f"SIGNOFF_DIR is not a folder: {folder!r}")
         check_icarus()
         models = cell_models()
-        figures = {bench["figure"]: run_bench(folder, bench, models) for bench in BENCHES}
+        figures = total_figures([run_bench(folder, bench, models) for bench in BENCHES])
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1

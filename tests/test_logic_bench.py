@@ -56,8 +56,29 @@ def write(path, text):
 def test_a_bench_runs_in_icarus(tmp_path, body, count):
     print(f"run: a testbench that prints {count} is read as {count}")
     source = write(tmp_path / "small_tb.sv", f"module small_tb; initial begin {body} $finish; end endmodule\n")
-    entry = {"name": "small_tb", "figure": "failures", "sources": [source]}
-    assert bench.run_bench(str(tmp_path), entry, []) == count
+    entry = {"name": "small_tb", "figures": ["failures"], "sources": [source]}
+    assert bench.run_bench(str(tmp_path), entry, []) == {"failures": count}
+
+
+def test_a_bench_gives_each_of_its_figures(tmp_path):
+    print("run: a testbench that prints two figures gives both, each under its own name")
+    body = '$display("reset_unknowns = 2"); $display("failures = 5");'
+    source = write(tmp_path / "small_tb.sv", f"module small_tb; initial begin {body} $finish; end endmodule\n")
+    entry = {"name": "small_tb", "figures": ["reset_unknowns", "failures"], "sources": [source]}
+    assert bench.run_bench(str(tmp_path), entry, []) == {"reset_unknowns": 2, "failures": 5}
+    entry["figures"].append("watchdogs")
+    with pytest.raises(bench.BenchError):
+        bench.run_bench(str(tmp_path), entry, [])
+
+
+def test_failures_add_over_testbenches():
+    print("total: failures add over both testbenches in either order, other figures pass through")
+    first = {"failures": 4}
+    second = {"reset_unknowns": 1, "failures": 2}
+    assert bench.total_figures([first, second]) == {"failures": 6, "reset_unknowns": 1}
+    assert bench.total_figures([second, first]) == {"failures": 6, "reset_unknowns": 1}
+    assert bench.total_figures([{"failures": 0}, {"reset_unknowns": 0, "failures": 0}]) == {
+        "failures": 0, "reset_unknowns": 0}
 
 
 @pytest.mark.parametrize("body", [
@@ -69,7 +90,7 @@ def test_a_bench_runs_in_icarus(tmp_path, body, count):
 def test_a_broken_bench_fails(tmp_path, body):
     print(f"run: reject a testbench that does not compile, finish or print: {body}")
     source = write(tmp_path / "small_tb.sv", f"module small_tb; {body} endmodule\n")
-    entry = {"name": "small_tb", "figure": "failures", "sources": [source]}
+    entry = {"name": "small_tb", "figures": ["failures"], "sources": [source]}
     with pytest.raises(bench.BenchError):
         bench.run_bench(str(tmp_path), entry, [])
 
@@ -78,7 +99,7 @@ def test_missing_folder_source_or_kit_fails(tmp_path, monkeypatch):
     print("environment: an unset work folder, a missing source or an unset PDK_ROOT fails")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main([]) == 1
-    entry = {"name": "absent_tb", "figure": "failures", "sources": [str(tmp_path / "absent.sv")]}
+    entry = {"name": "absent_tb", "figures": ["failures"], "sources": [str(tmp_path / "absent.sv")]}
     with pytest.raises(bench.BenchError):
         bench.run_bench(str(tmp_path), entry, [])
     monkeypatch.delenv("PDK_ROOT", raising=False)
