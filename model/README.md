@@ -6,9 +6,9 @@ model/kt_osc.sv models the analog core (bias, mirrors, resistor and capacitor ar
 
 where the sign of V_os is positive in phase A and negative in phase B, so the offset cancels in the period. The charging current also falls slightly with the ramp voltage (ic_slope), and the ramp time is then the integral of C/I_C from V_start to the threshold. Every parameter takes a linear temperature coefficient about temp_ref, and the model reads the temperature from its real input temp_c.
 
-A ramp starts whenever its capacitor is released (RA or RB low) while its input switch is closed (PA or PB high) and RUN is high, and it is cut short when any of them changes. The model does not wait for the bias itself, because the logic holds C1 at ground until EN and BGOOD are high. A release that the logic gives too early therefore shows up as an early CLK edge in the logic testbench. With RUN low the core holds CMP high.
+A ramp starts whenever its capacitor is released (RA or RB low) while its input switch is closed (PA or PB high) and RUN is high, and it is cut short when any of them changes. A ramp that is cut starts again from its beginning at the next release. The model does not wait for the bias itself, because the logic holds C1 at ground until the core is enabled and BGOOD is high, and holds C2 at ground while BGOOD is low. A release that the logic gives too early therefore shows up as an early CLK edge in the logic testbench. With RUN low the core holds CMP high.
 
-The model raises BGOOD bias_start after RUN is high with the supply (real input vdd) at vdd_min or above, and drops it bgood_fall after RUN falls or the supply goes below vdd_min. The supply does nothing else in the model, and a ramp that runs when BGOOD falls finishes at its usual time.
+The model raises BGOOD bias_start after RUN is high with the supply (real input vdd) at vdd_min or above, and drops it bgood_fall after RUN falls or the supply goes below vdd_min. The supply does nothing else in the model. A ramp that runs when BGOOD falls is stopped by the logic, which holds its capacitor, so a dip in phase B keeps CLK high until a whole phase B has run after BGOOD returns. Each CMP edge comes at the end of a whole ramp, so the model cannot give a swap that the comparator had already begun when BGOOD fell, nor a phase B that starts before BGOOD. The logic testbench drives kt_ctrl directly for those cases.
 
 ## Parameters
 
@@ -29,7 +29,7 @@ You pass the parameter file with `+params=FILE`. It holds one `name = value` per
 | bias_start, vdd_min | bias start time and the supply below which the bias stops | defaults only |
 | bgood_fall | BGOOD fall after RUN falls or the supply is lost | default only, see below |
 
-The default bgood_fall of 0.6 ns is the BGOOD fall delay of kt_bias on transistors. When RUN falls, one inverter on EN turns on the minimum NMOS that pulls the detector node DET low, and two inverters drive BGOOD. A transient of kt_bias alone at tt (1.2 V, 27 °C), with RUN driven through 2 kΩ by a 2 ns edge and BGOOD loaded by the kit's a21o enable gate and 2 fF, gave 0.58 ns from RUN to BGOOD at half the supply with a 0.2 ns step. That run is a scratch deck and is not part of the sign-off benches. The delay matters to the logic testbench only because it must be longer than the 0.1 ns at which the testbench samples RDY after EN falls, so that an enable taken from BGOOD alone is caught.
+The default bgood_fall of 0.6 ns is the BGOOD fall delay of kt_bias on transistors. When RUN falls, one inverter on EN turns on the minimum NMOS that pulls the detector node DET low, and two inverters drive BGOOD. A transient of kt_bias alone at tt (1.2 V, 27 °C), with RUN driven through 2 kΩ by a 2 ns edge and BGOOD loaded by the kit's a21o enable gate and 2 fF, gave 0.58 ns from RUN to BGOOD at half the supply with a 0.2 ns step. That run is a scratch deck and is not part of the sign-off benches. The delay matters to the logic testbench only because it must be longer than the 0.1 ns at which the testbench samples RDY after RUN falls, so that a ready latch fed from BGOOD alone is caught.
 
 ## Model bench
 
@@ -42,3 +42,5 @@ The default bgood_fall of 0.6 ns is the BGOOD fall delay of kt_bias on transisto
 | ff_hot | 24.579 | 24.541 | 0.157 | 380 |
 
 The model periods come from the model and the transistor periods from the whole oscillator with the comparator, the Schmitt trigger and the mirror bank extracted and the other blocks as schematics. Both come from `signoff sim signoff/koho_tick.toml model --corner CORNER`, made with the bench and model of commit bfbf191, two runs at a time on a shared 8-core machine. The oscillator run takes about two thirds of the wall time.
+
+With the kt_ctrl of commit 6510614, which holds C2 while BGOOD is low, the tt run of the same command gave a model period of 30.568 us against 30.587 us on transistors (0.064%) and took 246 s. The ss_cold and ff_hot runs have not been repeated with that logic.
