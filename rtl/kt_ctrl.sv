@@ -27,12 +27,13 @@ module kt_ctrl (
   (* keep *) sg13g2_inv_2 u_phase (.A(CMP), .Y(phase));
 
   // stop only where phase B ends
-  // A fall of EN in phase A would race a swap that the comparator has already
-  // begun, and cut RUN for the tens of ns that CMP takes to fall. EN is
-  // therefore taken in phase B only, and RUN falls at the first end of phase
-  // B with EN low, where the stopped core agrees with the phase. Before the
-  // bias runs no swap can come, so BGOOD low lets EN stop the core at once.
-  (* keep *) sg13g2_dlhrq_1 u_hold (.D(EN), .GATE(phase), .RESET_B(BGOOD), .Q(hold));
+  // A fall of EN in a running phase A would race a swap that the comparator
+  // has already begun, and cut RUN for the tens of ns that CMP takes to fall.
+  // EN is therefore taken only while C1 is held (RA high), which is phase B
+  // and any wait before the release, and RUN falls at the first end of phase
+  // B with EN low, where the stopped core agrees with the phase. While C1 is
+  // held no swap can come, so EN low stops the core at once there.
+  (* keep *) sg13g2_dlhrq_1 u_hold (.D(EN), .GATE(RA), .RESET_B(BGOOD), .Q(hold));
   (* keep *) sg13g2_or2_1 u_keep (.A(EN), .B(hold), .X(keep));
   (* keep *) sg13g2_or2_1 u_run (.A(keep), .B(phase), .X(RUN));
 
