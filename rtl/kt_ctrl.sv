@@ -12,7 +12,7 @@ module kt_ctrl (
   output logic RDY
 );
 
-  logic phase, hold, keep, go, ready;
+  logic phase, hold, keep, go, ready, clock_n;
   logic pa_half, pa_delayed, pb_half, pb_delayed;
 
   // Every cell on the phase, release, RUN and output paths is placed by hand
@@ -63,8 +63,13 @@ module kt_ctrl (
   (* keep *) sg13g2_nand2_1 u_ra (.A(pa_delayed), .B(go), .Y(RA));
   (* keep *) sg13g2_nand2_1 u_rb (.A(pb_delayed), .B(BGOOD), .Y(RB));
 
-  // drive the outputs
-  (* keep *) sg13g2_buf_2 u_clk (.A(phase), .X(CLK));
+  // gate CLK while the core is off
+  // While the supply ramps the Schmitt trigger lags it, so CMP can be low
+  // for a few hundred ns with EN low. keep and ready are both low then, and
+  // CLK stays low. A running phase B keeps keep or ready high to its end,
+  // through a fall of EN (ready) and a BGOOD dip with EN high (keep).
+  (* keep *) sg13g2_o21ai_1 u_clk_gate (.A1(keep), .A2(ready), .B1(phase), .Y(clock_n));
+  (* keep *) sg13g2_inv_2 u_clk (.A(clock_n), .Y(CLK));
   (* keep *) sg13g2_buf_1 u_rdy (.A(ready), .X(RDY));
 
   // trim decoding: Tk high shorts coarse segment k
