@@ -282,6 +282,16 @@ module kt_ctrl_tb;
     .T0(low_t0), .T1(low_t1), .T2(low_t2), .CLK(low_clk), .RDY(low_rdy)
   );
 
+  // logic alone with EN low while CMP lags a supply ramp low
+  logic lag_cmp = 1'b0;
+  logic lag_run, lag_pa, lag_pb, lag_ra, lag_rb, lag_clk, lag_rdy;
+  logic lag_t0, lag_t1, lag_t2;
+  kt_ctrl direct_lag (
+    .EN(1'b0), .BGOOD(1'b0), .CMP(lag_cmp), .TRIM6(1'b0), .TRIM5(1'b1),
+    .RUN(lag_run), .PA(lag_pa), .PB(lag_pb), .RA(lag_ra), .RB(lag_rb),
+    .T0(lag_t0), .T1(lag_t1), .T2(lag_t2), .CLK(lag_clk), .RDY(lag_rdy)
+  );
+
   task automatic fail(input check_t check, input string text);
     failures[check]++;
     $display("FAIL bench %s at %0.4f us: %s", label(check), $realtime / US, text);
@@ -812,6 +822,14 @@ module kt_ctrl_tb;
     if (low_rdy !== 1'b0 || low_rb !== 1'b1 || low_ra !== 1'b1 || low_run !== 1'b1 || low_clk !== 1'b1)
       fail(POWER_UP_CMP_LOW, $sformatf("CMP low and BGOOD low give RDY %b, RB %b, RA %b, RUN %b, CLK %b", low_rdy,
                                        low_rb, low_ra, low_run, low_clk));
+    if (lag_clk !== 1'b0 || lag_rdy !== 1'b0 || lag_ra !== 1'b1 || lag_rb !== 1'b1)
+      fail(POWER_UP_CMP_LOW, $sformatf("EN low with CMP lagging low gives CLK %b, RDY %b, RA %b, RB %b", lag_clk,
+                                       lag_rdy, lag_ra, lag_rb));
+    lag_cmp = 1'b1;
+    #(kt_ctrl_tb_checks::SETTLE);
+    if (lag_clk !== 1'b0 || lag_rdy !== 1'b0 || lag_run !== 1'b0)
+      fail(POWER_UP_CMP_LOW, $sformatf("EN low once CMP is up gives CLK %b, RDY %b, RUN %b", lag_clk, lag_rdy,
+                                       lag_run));
     if (direct_rdy !== 1'b0 || direct_ra !== 1'b1 || direct_rb !== 1'b1)
       fail(STARTUP_PHASE_B, $sformatf("CMP high and BGOOD low give RDY %b, RA %b, RB %b", direct_rdy, direct_ra,
                                       direct_rb));
