@@ -35,6 +35,11 @@ export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# keep CTS off the phase
+# CMP clocks the two latches through u_phase, and CTS would otherwise build
+# a tree on the phase net and on the nets after it.
+export PRE_CTS_TCL = $(FLOW_DIR)/skip_clock_trees.tcl
+
 # routing grid on the cells' pitch
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -156,7 +156,17 @@ def pulse_widths(text):
         if registers:
             raise FlowError(f"no pulse width was checked on {registers} registers")
         return 0, None
+    if len(slacks) < registers:
+        raise FlowError(f"only {len(slacks)} pulse widths were checked on {registers} registers")
     return violators, min(slacks)
+
+
+def cts_clock_nets(log):
+    """Count the clock nets that CTS took up, checking that the hook ran first."""
+    if not re.search(r"^skip_clock_trees: [1-9]\d* kept nets left out of CTS\s*$", log, re.MULTILINE):
+        raise FlowError("the CTS log does not show the hook that keeps CTS off the kept nets")
+    return int(last_match(r"\[INFO CTS-0008\] TritonCTS found (\d+) clock nets\.", log,
+                          "the CTS clock net count"))
 
 
 def cmp_receivers(text):
@@ -181,6 +191,8 @@ def check_constraints(text):
     for line in section(text, "disabled").splitlines():
         if "loop" in line and "constraint" not in line:
             raise FlowError(f"the timer cut a loop that the SDC does not: {line.strip()}")
+        if "preset_clear" in line:
+            raise FlowError(f"a latch reset arc is left out of timing: {line.strip()}")
 
 
 def synthesised_cells(netlist, top=DESIGN):
@@ -305,6 +317,12 @@ def main():
     route_drc = route_drc_count(read(os.path.join(reports, "5_route_drc.rpt")),
                                 read(os.path.join(logs, "5_2_route.log")))
     progress(f"routing DRC violations: {route_drc}")
+
+    # check that CTS took up no clock net
+    cts_nets = cts_clock_nets(read(os.path.join(logs, "4_1_cts.log")))
+    if cts_nets:
+        raise FlowError(f"CTS took up {cts_nets} clock nets")
+    progress("CTS took up no clock net")
 
     # run the kit's DRC deck on the final GDS
     # Density rules are left out, because they are judged on the whole chip

@@ -6,6 +6,11 @@ read_db $::env(KT_ODB)
 read_sdc $::env(KT_SDC)
 read_spef $::env(KT_SPEF)
 
+# time BGOOD through the latch resets
+# The timer leaves the arcs from RESET_B to Q out by default, and the SDC
+# bounds the fall of BGOOD to RDY and RUN through them.
+set sta_preset_clear_arcs_enabled 1
+
 # report paths, limits and exceptions
 report_checks -path_delay max -group_path_count 20 -format end
 report_checks -path_delay min -group_path_count 20 -format end
@@ -39,13 +44,15 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
 # list every cell with its master and signal connections
+# Placement marks the nets that the phase clock reaches as clock nets, so
+# only the supplies are left out.
 foreach instance [[ord::get_db_block] getInsts] {
   set master [$instance getMaster]
   set name [$instance getName]
   puts "kt_inst $name [$master getName] [$master getType]"
   foreach iterm [$instance getITerms] {
     set net [$iterm getNet]
-    if {$net ne "NULL" && [$net getSigType] eq "SIGNAL"} {
+    if {$net ne "NULL" && [$net getSigType] ni {POWER GROUND}} {
       puts "kt_pin $name [[$iterm getMTerm] getName] [$net getName]"
     }
   }

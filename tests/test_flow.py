@@ -38,9 +38,9 @@ DATABASE = """<?xml version="1.0" encoding="utf-8"?>
 DRC_LOG = "M1.b: 1\nV1.a: 1\nNumber of DRC errors: 2\n"
 
 CLEAN_SETUP = """kt_section disabled
-_15_ A Y constraint, loop
-u_pa_delay/X _15_/A constraint
-u_run_latch D Q constant D=1
+u_pa B Y constraint, loop
+u_pa_delay1/X u_pa/A constraint
+u_keep A X constant A=1
 kt_section check_setup
 kt_section end
 """
@@ -71,10 +71,21 @@ kt_section pulse
                                       Required    Actual
 Pin                                      Width     Width     Slack
 ------------------------------------------------------------------
-u_run_latch/RESET_B (low)               2.2171 15249.4102 15247.1924 (MET)
-u_clk_enable/GATE_N (low)               2.5840    1.2000   -1.3840 (VIOLATED)
+u_hold/RESET_B (low)                    2.2171 15249.4102 15247.1924 (MET)
+u_ready/GATE_N (low)                    2.5840    1.2000   -1.3840 (VIOLATED)
 g_count[0].u_count/CLK (high)           0.0593 15249.5586 15249.4990 (MET)
 
+kt_section end
+"""
+
+# The two latches of the routed logic at the slow Liberty corner.
+PULSE_LATCHES = """kt_registers 2
+kt_section pulse
+                                      Required    Actual
+Pin                                      Width     Width     Slack
+------------------------------------------------------------------
+u_ready/GATE_N (low)                    3.8183 15249.8740 15246.0557 (MET)
+u_hold/GATE (high)                      3.5419 15250.1143 15246.5732 (MET)
 kt_section end
 """
 
@@ -167,15 +178,23 @@ def test_constraints_clean_pass():
 def test_constraints_warning_fails():
     print("a check_setup warning fails")
     text = CLEAN_SETUP.replace("kt_section end", "Warning: There is 1 unclocked register/latch pin.\n"
-                               "  u_run_latch/GATE\nkt_section end")
+                               "  u_hold/GATE\nkt_section end")
     with pytest.raises(flow.FlowError, match="unclocked"):
         flow.check_constraints(text)
 
 
 def test_constraints_loop_cut_by_timer_fails():
     print("a loop that the timer cut by itself fails")
-    text = CLEAN_SETUP.replace("_15_ A Y constraint, loop", "_15_ A Y loop")
+    text = CLEAN_SETUP.replace("u_pa B Y constraint, loop", "u_pa B Y loop")
     with pytest.raises(flow.FlowError, match="loop"):
+        flow.check_constraints(text)
+
+
+def test_constraints_reset_arc_left_out_fails():
+    print("a latch reset arc that the timer leaves out fails")
+    text = CLEAN_SETUP.replace("kt_section check_setup",
+                               "u_ready RESET_B Q timing_enable_preset_clear_arcs\nkt_section check_setup")
+    with pytest.raises(flow.FlowError, match="reset arc"):
         flow.check_constraints(text)
 
 
@@ -226,12 +245,56 @@ def test_pulse_widths_count_and_worst():
     assert flow.pulse_widths(clean) == (0, pytest.approx(96.616))
 
 
+def test_pulse_widths_of_the_latch_gates():
+    print("read the gate pulse widths of both latches and pick the worst in either order")
+    assert flow.pulse_widths(PULSE_LATCHES) == (0, pytest.approx(15246.0557))
+    lines = PULSE_LATCHES.splitlines(keepends=True)
+    swapped = "".join(lines[:5] + [lines[6], lines[5]] + lines[7:])
+    assert flow.pulse_widths(swapped) == (0, pytest.approx(15246.0557))
+
+
+def test_pulse_widths_fewer_than_registers_fails():
+    print("fewer pulse width checks than registers fails")
+    one = "".join(line for line in PULSE_LATCHES.splitlines(keepends=True) if "u_hold/GATE" not in line)
+    with pytest.raises(flow.FlowError, match="only 1"):
+        flow.pulse_widths(one)
+
+
 def test_pulse_widths_empty_or_garbled_fails():
     print("a report of registers without checks or with a garbled line fails")
     with pytest.raises(flow.FlowError, match="no pulse"):
         flow.pulse_widths("kt_registers 2\nkt_section pulse\n\nkt_section end\n")
     with pytest.raises(flow.FlowError, match="unparsed"):
         flow.pulse_widths(PULSE.replace("-1.3840", "-"))
+
+
+# Clock tree step
+
+CTS_LOG = """source /work/flow/skip_clock_trees.tcl
+skip_clock_trees: 24 kept nets left out of CTS
+clock_tree_synthesis -sink_clustering_enable -repair_clock_nets
+[WARNING CTS-0042] Skipping root net CMP, specified by the user...
+[WARNING CTS-0083] No clock nets have been found.
+[INFO CTS-0008] TritonCTS found 0 clock nets.
+[WARNING CTS-0082] No valid clock nets in the design.
+"""
+
+
+def test_cts_clock_nets_known_answer():
+    print("a CTS log after the hook gives zero clock nets, one with a tree gives its count")
+    assert flow.cts_clock_nets(CTS_LOG) == 0
+    built = CTS_LOG.replace("found 0 clock nets", "found 3 clock nets")
+    assert flow.cts_clock_nets(built) == 3
+
+
+def test_cts_clock_nets_without_hook_or_count_fails():
+    print("a CTS log without the hook, with an empty hook or without the count fails")
+    with pytest.raises(flow.FlowError, match="hook"):
+        flow.cts_clock_nets(CTS_LOG.replace("skip_clock_trees: 24 kept nets left out of CTS\n", ""))
+    with pytest.raises(flow.FlowError, match="hook"):
+        flow.cts_clock_nets(CTS_LOG.replace("24 kept nets", "0 kept nets"))
+    with pytest.raises(flow.FlowError, match="clock net count"):
+        flow.cts_clock_nets(CTS_LOG.replace("[INFO CTS-0008] TritonCTS found 0 clock nets.\n", ""))
 
 
 def test_cmp_receivers_missing_fails():

@@ -12,4 +12,8 @@ CMP comes straight from kt_schmitt. A copy of the delay bench deck with Y loaded
 
 The phase inverter is placed in the RTL at drive strength 2 (u_phase is sg13g2_inv_2, two transistors as before), so the benches simulate the gate that the flow routes. The phase net stays within the limit at both corners, and the flow changes no cell.
 
+In the revised logic the phase net drives six inputs (u_hold, u_ready, u_run, u_pa, u_pb and u_clk). In the routed logic of commit 6510614 its slew is 2.31 ns at the slow Liberty corner and 2.47 ns at the fast one, against the limit of 2.51 ns (OpenSTA on 6_final.odb with its SPEF after `signoff sim signoff/koho_tick.toml flow`). The fast corner sits within 0.04 ns of the limit, because its 31 ns input edge lengthens the output edge of u_phase, so little room is left for another load on the phase net.
+
+CMP is now the clock of both latches. The timer takes the slew of the propagated clock from the same input transition, so the latch gates and the phase drivers are timed with the real edge.
+
 u_phase/A still sees 20 ns or 31 ns, because no kit cell accepts an edge that slow. The bench prints it as cmp_slew_pins and leaves it out of the violation count. It leaves out only that slew, and every other limit on the pin still counts. The transistor-level benches run kt_ctrl from the real Schmitt trigger output, so they cover how this gate behaves on that edge.

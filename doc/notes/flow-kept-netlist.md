@@ -20,3 +20,7 @@ flow/run_flow.py compares the routed design with build/rtl/kt_ctrl.json at each 
 | sg13g2_antennanp | antenna diode that the router may add to a net, a load without logic |
 
 The platform has no tap or end-cap cell, and the decap cells are left out of FILL_CELLS, so neither is allowed. The bench also fails when the JSON netlist or build/rtl/kt_ctrl.v is missing or older than rtl/kt_ctrl.sv.
+
+## Clock nets left out of the comparison
+
+With CMP a clock of the two latches, the first flow run on the revised logic reported that thirteen cells, among them u_phase, u_pa, u_pb, both latches and all four delay cells, had lost their connections to the phase nets, although CTS had added nothing. The placement step marks every net that the clock reaches (CMP, phase, PA, PB, the four delay chain nets, RA, RB, RUN and CLK) as a clock net, and the listing in flow/sta_corner.tcl took signal nets only. The listing now takes every net except the supplies, so the clock nets are compared like any other. The floorplan hook still marks them do not touch, because it runs before placement changes their type.
