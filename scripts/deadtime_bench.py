@@ -33,6 +33,16 @@ SOURCE_OHMS = "1meg"
 DRIVE_OHMS = "1k"
 TRIM_OHMS = "10k"
 
+# The dead-time run starts from a supply ramp in phase B with BGOOD low, so
+# RA and RB hold both capacitors at ground while the bias starts. BGOOD rises
+# at the release and frees C2. The bias must raise its own BGOOD a margin
+# before the release. The operating point of the whole deck fails at ss_cold
+# (see the note on the dead-time bench operating point).
+SUPPLY_RAMP = 1e-6
+RELEASE = 50e-6
+BIAS_MARGIN = 10e-6
+BGOOD_EDGE = 2e-9
+
 # Runs stop this long after the last edge, and the comparator run gives up here.
 TAIL = 1e-6
 EDGE_STOP_US = 60
@@ -90,10 +100,12 @@ def coarse_levels(code, supply):
     return {"t0": supply * (1 - (trim6 | trim5)), "t1": supply * (1 - trim6), "t2": supply * (1 - (trim6 & trim5))}
 
 
-def driven(levels, ohms):
+def driven(levels, ohms, ramp=None):
+    """Sources through a resistance, either constant or rising with the supply ramp."""
     lines = []
     for node, level in levels.items():
-        lines.append(f"v{node} {node}_source 0 {level:g}")
+        value = f"{level:g}" if ramp is None else f"pwl(0 0 {ramp:g} {level:g})"
+        lines.append(f"v{node} {node}_source 0 {value}")
         lines.append(f"r{node} {node}_source {node} {ohms}")
     return "\n".join(lines)
 
@@ -119,14 +131,14 @@ wrdata threshold.dat pass reset
 """
 
 
-def core(code, supply):
+def core(code, supply, ramp=None):
     """Bias, mirrors, resistor and capacitor arrays as the top level joins them."""
     return f"""xbias vdd 0 run vbp iref bias_bgood kt_bias
 xmirrors vdd iref r c1 c2 kt_mirrors
 xrarray r 0 t0 t1 t2 kt_rarray
 xcarray1 c1 0 trim0 trim1 trim2 trim3 trim4 kt_carray
 xcarray2 c2 0 trim0 trim1 trim2 trim3 trim4 kt_carray
-{driven({key: value for key, value in trim_levels(code, supply).items() if key not in ("trim6", "trim5")}, TRIM_OHMS)}"""
+{driven({key: value for key, value in trim_levels(code, supply).items() if key not in ("trim6", "trim5")}, TRIM_OHMS, ramp)}"""
 
 
 def edge_deck(env, code, step):
@@ -178,23 +190,29 @@ wrdata edges.dat v(outrise) v(outfall) v(c1) v(c2) v(r)
 
 
 def ramp_source(vdd, edges):
-    """PWL of the comparator output: high in phase B, then its own falling and rising edge."""
-    points = [(0.0, vdd), (edges["fall_start"], vdd), (edges["fall_end"], 0.0),
+    """PWL of the comparator output: high in phase B from the supply ramp, then its own falling and rising edge."""
+    points = [(0.0, 0.0), (SUPPLY_RAMP, vdd), (edges["fall_start"], vdd), (edges["fall_end"], 0.0),
               (edges["rise_start"], 0.0), (edges["rise_end"], vdd)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise kt_measure.MeasureError("the comparator output edges start before the supply ramp ends")
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
+def bgood_source(vdd, release=RELEASE):
+    """PWL of BGOOD: low through the supply ramp and the bias start, rising at the release."""
+    return f"pwl(0 0 {release:.6e} 0 {release + BGOOD_EDGE:.6e} {vdd:g})"
 
 
 def deadtime_deck(env, code, edges, step):
     """The logic driving its switches, with CMP from the Schmitt trigger on the comparator's edges."""
     vdd = env["vdd"]
-    logic_inputs = {"en": vdd, "bgood": vdd}
     trims = trim_levels(code, vdd)
     return f"""* switch driver dead times
 .include "{env['header']}"
 .include "{env['netlist']}"
 {OPTIONS}
-vdd vdd 0 {vdd:g}
-{core(code, vdd)}
+vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})
+{core(code, vdd, SUPPLY_RAMP)}
 xswitches 0 c1 c2 r v1 v2 pa pb ra rb kt_switches
 
 * comparator on V1 and V2, with its next stage
@@ -208,19 +226,19 @@ rcmpout cmpout_source cmpout {SOURCE_OHMS}
 xschmitt vdd 0 cmpout cmp kt_schmitt
 
 * logic
-{driven(logic_inputs, DRIVE_OHMS)}
-{driven({"trim6": trims["trim6"], "trim5": trims["trim5"]}, TRIM_OHMS)}
+{driven({"en": vdd}, DRIVE_OHMS, SUPPLY_RAMP)}
+vbgood bgood_source 0 {bgood_source(vdd)}
+rbgood bgood_source bgood {DRIVE_OHMS}
+{driven({"trim6": trims["trim6"], "trim5": trims["trim5"]}, TRIM_OHMS, SUPPLY_RAMP)}
 xctrl vdd 0 en bgood cmp trim6 trim5 run pa pb ra rb t0 t1 t2 clk rdy kt_ctrl
 {WIRES}
 
-* Start in phase B with C2 just released, as after a reset of C2.
-.ic v(c2)=0
-.save v(pa) v(pb) v(ra) v(rb) v(cmp) v(c1) v(c2) v(r)
+.save v(pa) v(pb) v(ra) v(rb) v(cmp) v(c1) v(c2) v(r) v(bias_bgood)
 .control
 tran {step} {edges['stop']:.6e} 0 {step}
 set wr_singlescale
 set wr_vecnames
-wrdata deadtime.dat v(pa) v(pb) v(ra) v(rb) v(cmp) v(c1) v(c2) v(r)
+wrdata deadtime.dat v(pa) v(pb) v(ra) v(rb) v(cmp) v(c1) v(c2) v(r) v(bias_bgood)
 .endc
 .end
 """
@@ -279,15 +297,16 @@ def comparator_edges(record, supply):
     return edges
 
 
-def ramp_times(edges):
-    """Times of the ramp's two edges: the fall when C2 crosses, the rise one C1 ramp after release."""
+def ramp_times(edges, release=RELEASE):
+    """Times of the ramp's two edges after the release of C2: the fall when C2 crosses, the rise one C1 ramp later."""
     fall, rise = edges["outfall"], edges["outrise"]
     fall_full = fall["span"] / (EDGE_HIGH - EDGE_LOW)
     rise_full = rise["span"] / (EDGE_HIGH - EDGE_LOW)
-    fall_start = fall["first"] - (1 - EDGE_HIGH) * fall_full
-    rise_start = fall_start + fall_full + rise["first"] - EDGE_LOW * rise_full
-    if fall_start <= 0:
+    after_release = fall["first"] - (1 - EDGE_HIGH) * fall_full
+    if after_release <= 0:
         raise kt_measure.MeasureError("the comparator output fell before the run began")
+    fall_start = release + after_release
+    rise_start = fall_start + fall_full + rise["first"] - EDGE_LOW * rise_full
     return {
         "fall_start": fall_start,
         "fall_end": fall_start + fall_full,
@@ -330,6 +349,19 @@ def schmitt_edges(record, windows, supply):
         high = one_crossing(time[inside], cmp[inside], EDGE_HIGH * supply, rising, f"CMP at the {edge} edge")
         spans[edge] = abs(high - low)
     return spans
+
+
+def bias_running(record, release, supply):
+    """Time at which the bias's own BGOOD last rose, which must come a margin before the release."""
+    time = kt_measure.column(record, "time")
+    bgood = kt_measure.column(record, "bias_bgood")
+    rises = kt_measure.crossings(time, bgood, 0.5 * supply, True)
+    if len(rises) == 0:
+        raise kt_measure.MeasureError("the bias never raised its BGOOD")
+    held = time >= release - BIAS_MARGIN
+    if rises[-1] > release - BIAS_MARGIN or np.any(bgood[held] < 0.5 * supply):
+        raise kt_measure.MeasureError(f"the bias BGOOD is not high from {(release - BIAS_MARGIN) * 1e6:.0f} us on")
+    return float(rises[-1])
 
 
 def dead_times(events):
@@ -381,6 +413,8 @@ def main():
             "to_phase_a": (times["fall_start"], times["rise_start"], TO_PHASE_A),
             "to_phase_b": (times["rise_start"], times["stop"], TO_PHASE_B),
         }
+        bias_ready = bias_running(record, RELEASE, vdd)
+        progress(f"bias BGOOD rose at {bias_ready * 1e6:.1f} us, C2 released at {RELEASE * 1e6:.0f} us")
         figures = dead_times(gate_events(record, windows, levels, vdd))
         schmitt = schmitt_edges(record, windows, vdd)
     except (kt_sim.SimulationError, kt_measure.MeasureError) as error:
@@ -393,6 +427,7 @@ def main():
     figures["cmp_fall_ns"] = edges["outfall"]["span"] * 1e9
     figures["schmitt_rise_ns"] = schmitt["to_phase_a"] * 1e9
     figures["schmitt_fall_ns"] = schmitt["to_phase_b"] * 1e9
+    figures["bias_ready_us"] = bias_ready * 1e6
     kt_measure.print_figures(figures)
     return 0
 

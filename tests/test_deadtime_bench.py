@@ -220,9 +220,9 @@ def test_comparator_edges_swapped_or_flat_fail():
 
 
 def test_ramp_times_follow_the_edges():
-    print("ramp: the fall lands where C2 crossed, the rise one C1 ramp after it")
+    print("ramp: the fall lands where C2 crossed after its release, the rise one C1 ramp after it")
     edges = {"outfall": {"first": 15e-6, "span": 30e-9}, "outrise": {"first": 14e-6, "span": 240e-9}}
-    times = db.ramp_times(edges)
+    times = db.ramp_times(edges, release=0.0)
     assert times["fall_start"] == pytest.approx(15e-6 - 0.2 * 50e-9)
     assert times["fall_end"] - times["fall_start"] == pytest.approx(50e-9)
     assert times["rise_start"] == pytest.approx(times["fall_end"] + 14e-6 - 0.2 * 400e-9)
@@ -232,12 +232,66 @@ def test_ramp_times_follow_the_edges():
         db.ramp_times({"outfall": {"first": 1e-9, "span": 30e-9}, "outrise": edges["outrise"]})
 
 
+def test_ramp_times_start_at_the_release():
+    print("ramp: a release at 50 us moves every edge and the stop by 50 us")
+    edges = {"outfall": {"first": 15e-6, "span": 30e-9}, "outrise": {"first": 14e-6, "span": 240e-9}}
+    plain = db.ramp_times(edges, release=0.0)
+    late = db.ramp_times(edges, release=50e-6)
+    for key, value in plain.items():
+        assert late[key] == pytest.approx(value + 50e-6)
+    assert db.ramp_times(edges)["fall_start"] == pytest.approx(plain["fall_start"] + db.RELEASE)
+
+
 def test_ramp_source_levels():
-    print("ramp: the comparator output starts high in phase B, falls, then rises")
-    text = db.ramp_source(1.08, {"fall_start": 1e-6, "fall_end": 1.05e-6, "rise_start": 2e-6, "rise_end": 2.4e-6})
+    print("ramp: the comparator output rises with the supply into phase B, falls, then rises")
+    times = {"fall_start": 51e-6, "fall_end": 51.05e-6, "rise_start": 52e-6, "rise_end": 52.4e-6}
+    text = db.ramp_source(1.08, times)
     values = [float(value) for value in text[4:-1].split()]
-    assert values[1::2] == [1.08, 1.08, 0.0, 0.0, 1.08]
-    assert values[0::2] == pytest.approx([0.0, 1e-6, 1.05e-6, 2e-6, 2.4e-6])
+    assert values[1::2] == [0.0, 1.08, 1.08, 0.0, 0.0, 1.08]
+    assert values[0::2] == pytest.approx([0.0, db.SUPPLY_RAMP, 51e-6, 51.05e-6, 52e-6, 52.4e-6])
+    early = dict(times, fall_start=0.5 * db.SUPPLY_RAMP)
+    with pytest.raises(km.MeasureError, match="supply ramp"):
+        db.ramp_source(1.08, early)
+
+
+def test_bgood_source_rises_at_the_release():
+    print("BGOOD: low until the release, then up to the supply in 2 ns")
+    text = db.bgood_source(1.2, release=50e-6)
+    values = [float(value) for value in text[4:-1].split()]
+    assert values[1::2] == [0.0, 0.0, 1.2]
+    assert values[0::2] == pytest.approx([0.0, 50e-6, 50.002e-6])
+
+
+# Bias start
+
+def bias_record(rise, dip=None, supply=SUPPLY):
+    time = np.arange(0.0, 90e-6, 0.1e-6)
+    bgood = ramp(time, rise, True, width=0.2e-6)
+    if dip is not None:
+        bgood = np.minimum(bgood, supply - ramp(time, dip, True, width=0.2e-6) + ramp(time, dip + 1e-6, True, width=0.2e-6))
+    return {"time": time, "v(bias_bgood)": bgood}
+
+
+def test_bias_running_known_answer():
+    print("bias: BGOOD rising at 24 us is read at 24 us, and comes in time for a release at 50 us")
+    assert db.bias_running(bias_record(24e-6), 50e-6, SUPPLY) == pytest.approx(24e-6, abs=1e-8)
+    assert db.bias_running(bias_record(39e-6), 50e-6, SUPPLY) == pytest.approx(39e-6, abs=1e-8)
+
+
+@pytest.mark.parametrize("record, words", [
+    (bias_record(45e-6), "not high"),
+    (bias_record(24e-6, dip=60e-6), "not high"),
+    (bias_record(24e-6, dip=20e-6), None),
+    ({"time": np.arange(0.0, 90e-6, 0.1e-6), "v(bias_bgood)": np.zeros(900)}, "never"),
+    ({"time": np.arange(0.0, 90e-6, 0.1e-6)}, "no column"),
+])
+def test_bias_running_late_dipping_or_missing_fails(record, words):
+    print(f"bias: a late rise, a dip after the margin, no rise or no record fails, a dip before it passes: {words}")
+    if words is None:
+        assert db.bias_running(record, 50e-6, SUPPLY) == pytest.approx(24e-6, abs=1e-8)
+        return
+    with pytest.raises(km.MeasureError, match=words):
+        db.bias_running(record, 50e-6, SUPPLY)
 
 
 # Pin levels
