@@ -2,11 +2,12 @@
 
 # phase clock
 # CMP is the Schmitt trigger output, one edge per phase of about 15 us, with
-# phase A while CMP is high. u_phase inverts it onto the gates of u_hold
-# (transparent in phase B) and u_ready (transparent in phase A), so CMP is
-# the clock of both latches. The clock is propagated, so the delay of u_phase
-# on the slow edge and the wiring of the phase net are part of every latch
-# and output path.
+# phase A while CMP is high. u_phase inverts it onto the gate of u_ready
+# (transparent in phase A), and u_pa, the PA delay chain and u_ra carry it on
+# to the gate of u_hold (transparent while RA holds C1), so CMP is the clock
+# of both latches. The clock is propagated, so the delay of u_phase on the
+# slow edge and the wiring of the phase net are part of every latch and
+# output path.
 set clk_period 30500
 set half_period [expr {$clk_period / 2}]
 create_clock -name cmp -period $clk_period -waveform [list 0 $half_period] [get_ports CMP]
@@ -63,7 +64,8 @@ set_load 0.01 [get_ports RDY]
 # third of the comparator and Schmitt trigger budget. The phase reaches PA,
 # PB, RA, RB, RUN and CLK through gates, where the timer times the clock as
 # data, and RDY follows u_ready once its gate opens. Both edges of CMP
-# launch, so the output delay is set against both.
+# launch, so the output delay is set against both. CLK follows the phase
+# through u_clk_gate and u_clk.
 set budget 100
 set output_max [expr {$half_period - $budget}]
 set_output_delay -max $output_max -clock cmp [all_outputs]
@@ -82,6 +84,13 @@ set_output_delay -min 0 -clock cmp -clock_fall -add_delay [all_outputs]
 # to Y of u_pa is left out. The dead-time bench simulates that arc on
 # transistors.
 set_disable_timing -from B -to Y [get_cells u_pa]
+
+# cut the hold loop
+# hold reaches its own gate through u_keep, u_go and u_ra. It changes only
+# while RA is high, where RA stays high whatever go does, RUN and CLK follow
+# the phase or ready, and a rise of EN reaches keep along u_keep/A, which
+# stays timed. The loop is therefore cut at u_keep/B.
+set_disable_timing -from B -to X [get_cells u_keep]
 
 # BGOOD and the trim code against the switch budget
 # BGOOD rises once the bias current flows and the trim code is static while
@@ -110,7 +119,7 @@ set_max_delay [expr {$output_max + $budget}] -from [get_clocks en] -to [all_outp
 set_false_path -hold -from [get_clocks en]
 
 # EN at the latches
-# u_hold takes EN through phase B, and u_ready takes go, which EN moves while
+# u_hold takes EN while RA is high, and u_ready takes go, which EN moves while
 # hold is low, through phase A. EN is asynchronous to both gates, so these
 # paths are not timed. The logic bench drives falls of EN in both phases.
 set_false_path -from [get_clocks en] -to [get_pins {u_hold/D u_ready/D}]
