@@ -1,5 +1,4 @@
 * oscillator fixture: supply, enable, trim pins and loads
-.param ten=2u
 .param t6='floor(code/64)' t5='floor(code/32)-2*floor(code/64)' t4='floor(code/16)-2*floor(code/32)'
 .param t3='floor(code/8)-2*floor(code/16)' t2='floor(code/4)-2*floor(code/8)'
 .param t1='floor(code/2)-2*floor(code/4)' t0='code-2*floor(code/2)'
@@ -7,11 +6,11 @@
 Vdd vdd 0 pwl(0 {vstart} {tramp} {vsup})
 Xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk rdy koho_tick
 
-* enable through a driver's resistance, 2 ns edges, low from toff to ton
-Ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vsup} {toff} {vsup} {toff+2n} 0 {ton} 0 {ton+2n} {vsup})
+* enable through a driver's resistance, 2 ns edges, from enstart to high at ten, low from toff to ton
+Ven en_src 0 pwl(0 {enstart} {ten} {enstart} {ten+2n} {vsup} {toff} {vsup} {toff+2n} 0 {ton} 0 {ton+2n} {vsup})
 Ren en_src en 1k
 
-* static trim pins through 10 kOhm, driven from the same ramped supply
+* static trim pins through 10 kOhm, driven from the same supply
 Vt6 s6 0 pwl(0 {vstart*t6} {tramp} {vsup*t6})
 Vt5 s5 0 pwl(0 {vstart*t5} {tramp} {vsup*t5})
 Vt4 s4 0 pwl(0 {vstart*t4} {tramp} {vsup*t4})

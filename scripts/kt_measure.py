@@ -171,12 +171,16 @@ def enable_toggle(record, phase, fraction=0.9, clock="clk", enable="en"):
     level = 0.5 * (np.min(enable_wave) + np.max(enable_wave))
     enable_falls = crossings(time, enable_wave, level, False)
     enable_rises = crossings(time, enable_wave, level, True)
-    if len(enable_falls) != 1 or len(enable_rises) != 2:
-        raise MeasureError(f"enable falls {len(enable_falls)} and rises {len(enable_rises)} times, "
-                           "one fall between two rises is needed")
-    off, on = enable_falls[0], enable_rises[1]
-    if not enable_rises[0] < off < on:
-        raise MeasureError("enable does not fall between its two rises")
+    if len(enable_falls) != 1:
+        raise MeasureError(f"enable falls {len(enable_falls)} times, once is needed")
+    off = enable_falls[0]
+    # EN starts high, or rises once before it falls
+    earlier = enable_rises[enable_rises < off]
+    later = enable_rises[enable_rises > off]
+    if len(later) != 1 or len(earlier) != (0 if enable_wave[0] > level else 1):
+        raise MeasureError(f"enable rises {len(earlier)} times before its fall and {len(later)} after it; "
+                           "it must be high before the fall and rise once after it")
+    on = later[0]
     before = rises[rises < off]
     if len(before) == 0 or np.any((falls > before[-1]) & (falls < off)):
         raise MeasureError("enable does not fall inside a CLK high pulse")
@@ -195,6 +199,45 @@ def enable_toggle(record, phase, fraction=0.9, clock="clk", enable="en"):
         "en_delay_ns": (off - before[-1]) * 1e9,
         "restart_us": (after[0] - on) * 1e6,
     }
+
+
+def running_window(record, clock="clk", before=None):
+    """Start and end of the last whole clock period that ends before a time (default: the record's end)."""
+    rises, _ = clock_edges(column(record, "time"), column(record, clock))
+    if before is not None:
+        rises = rises[rises < before]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} clock rises before {before if before is not None else 'the end'}, "
+                           "a whole period needs 2")
+    return float(rises[-2]), float(rises[-1])
+
+
+def start_state(record, supply, window, levels, grounded, running, ground_tolerance, running_tolerance):
+    """Offsets of a settled run's first point from the running mean of its bias nodes; fails on any node out of place."""
+    time = column(record, "time")
+    start, stop = window
+    if not time[0] < start < stop <= time[-1]:
+        raise MeasureError(f"running window {start:.6g} s to {stop:.6g} s is outside the record")
+    faults = []
+    for name, high in levels.items():
+        value = float(column(record, name)[0])
+        if (value < 0.9 * supply) if high else (value > 0.1 * supply):
+            faults.append(f"{name} starts at {value:.4g} V, not {'high' if high else 'low'}")
+    for name in grounded:
+        value = float(column(record, name)[0])
+        if abs(value) > ground_tolerance:
+            faults.append(f"{name} starts at {value * 1e3:.3g} mV, not at ground")
+    offsets = {}
+    inside = (time >= start) & (time <= stop)
+    for name in running:
+        wave = column(record, name)
+        mean = float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        offsets[name] = float(wave[0]) - mean
+        if abs(offsets[name]) > running_tolerance:
+            faults.append(f"{name} starts {offsets[name] * 1e3:.3g} mV from its running mean {mean:.4g} V")
+    if faults:
+        raise MeasureError("the run did not start settled: " + "; ".join(faults))
+    return offsets
 
 
 def supply_sensitivity(low, high, low_volts, high_volts):

@@ -12,23 +12,56 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 # Solver settings, tried in order. A short step keeps the first Newton
 # iterate of each phase swap close to the solution: the PSP models have no
 # iteration limiting, and an iterate that overflows stops the run for good
-# (see the note on the phase-swap timestep). The 20 ns step runs about 92%
-# of the cases at two thirds of the cost of the 10 ns step, which ran every
-# case measured, so a run that stalls at 20 ns is repeated once at 10 ns.
+# (see the note on the phase-swap timestep). The 20 ns step ran 38 of the 39
+# settled runs of the case set at two thirds of the cost of the 10 ns step,
+# which ran the last one, so a run that stalls at 20 ns is repeated at 10 ns.
 SETTINGS = (
-    {"step": "20n", "chgtol": "1e-16", "method": "gear"},
-    {"step": "10n", "chgtol": "1e-16", "method": "gear"},
+    {"step": "20n", "chgtol": "1e-16", "trtol": "7", "method": "gear"},
+    {"step": "10n", "chgtol": "1e-16", "trtol": "7", "method": "gear"},
 )
 
-# The supply ramps from 0 V, where the operating point is trivial, with EN
-# low; EN rises at 2 us as in the fixture.
+# A settled run has the supply up and EN high from t = 0. Its operating point
+# holds C1 and C2 at ground and CMP high, so the core starts a whole phase A at
+# t = 0 with the bias and the mirror gate line at their operating point. CMP is
+# held because phase B with both capacitors at ground is an operating point too.
+SETTLED = "settled"
+HELD_AT_START = (("xdut.c1", 0.0), ("xdut.c2", 0.0), ("xdut.cmp", 1.0))
+
+# A ramped run raises the supply from 0 V in 1 us, where the operating point is
+# trivial, and EN at 2 us, as a host does from power-up.
+RAMPED = "ramped"
 SUPPLY_RAMP = "1u"
+ENABLE_RISE = "2u"
 
 # EN stays high after it rises unless a run gives its own low interval.
 ENABLE_HELD = (1.0, 2.0)
 
+# The operating point with the supply up diverged at ss in gmin stepping,
+# source stepping and the transient fallback alike. A first run finds it with
+# 1 TOhm from every node to ground, which source stepping follows, and its
+# node voltages become the nodesets of the run itself, which has no shunt.
+OPERATING_SHUNT = "1e12"
+
+# state of a settled start at its first point: logic levels, grounded nodes,
+# and bias nodes against their mean over a whole running period
+START_LEVELS = {"xdut.bgood": True, "xdut.run": True, "xdut.cmp": True, "xdut.xbias.kickb": True,
+                "xdut.xbias.boost": False}
+START_GROUNDED = ("xdut.c1", "xdut.c2")
+START_RUNNING = ("xdut.vbp", "xdut.iref")
+GROUND_TOLERANCE = 1e-3
+RUNNING_TOLERANCE = 3e-3
+
+# The bias and the mirror gate line carry a ripple between the phases and
+# settle to it over a few periods from any start, so a steady figure comes from
+# the fourth whole period after the first CLK rise.
+SETTLED_SKIP = 3
+
 STALL = re.compile(r"(?i)timestep too small")
 FAILURE = re.compile(r"(?im)^\s*error\b|fatal|aborted|no such vector")
+
+# A failed operating point goes on as a transient one, which can leave the
+# bias latches and the phase anywhere, so it fails the run.
+OPERATING_POINT_LOST = re.compile(r"(?i)transient op started|operating point could not")
 
 
 class SimulationError(Exception):
@@ -56,33 +89,98 @@ def environment():
     return found
 
 
-def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None, enable_low=None):
-    """One oscillator transient at a trim code, stopped at a count of CLK rising edges."""
-    supply = env["vdd"] if vdd is None else vdd
+def circuit_lines(env, code, title, setting, temp, supply, enable_low, start, options=""):
+    """Title, models, options, netlist, fixture and start of an oscillator deck."""
     fall, rise = ENABLE_HELD if enable_low is None else enable_low
     if not 0 < fall < rise:
         raise SimulationError(f"EN low interval {fall:g} s to {rise:g} s is not ordered")
-    # Stop past the edge's middle, so the last edge is whole for the measurement.
-    high, low = 0.8 * supply, 0.2 * supply
-    lines = [f"KOHO-TICK oscillator, code {code}, {tag}", f'.include "{env["header"]}"']
+    if start not in (SETTLED, RAMPED):
+        raise SimulationError(f"unknown start {start!r}")
+    lines = [title, f'.include "{env["header"]}"']
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += [
-        f".option chgtol={setting['chgtol']} method={setting['method']}",
+        f".option chgtol={setting['chgtol']} trtol={setting['trtol']} method={setting['method']}{options}",
         f'.include "{env["netlist"]}"',
         f".param code={code:d} vsup={supply:g}",
-        f".param vstart=0 tramp={SUPPLY_RAMP}",
+    ]
+    if start == SETTLED:
+        lines.append(f".param vstart={supply:g} tramp={SUPPLY_RAMP} enstart={supply:g} ten={ENABLE_RISE}")
+    else:
+        lines.append(f".param vstart=0 tramp={SUPPLY_RAMP} enstart=0 ten={ENABLE_RISE}")
+    lines += [
         f".param toff={fall:.12g} ton={rise:.12g}",
         f'.include "{ROOT}/cells/koho_tick.sp"',
         f'.include "{ROOT}/benches/fixture.sp"',
+    ]
+    if start == SETTLED:
+        # held in the operating point only, released at t = 0
+        lines.append(".ic " + " ".join(f"v({node})={level * supply:g}" for node, level in HELD_AT_START))
+    return lines
+
+
+def operating_point_deck(env, code, tag, setting, temp=None, vdd=None):
+    """The settled operating point found with a shunt on every node, its node voltages written out."""
+    supply = env["vdd"] if vdd is None else vdd
+    lines = circuit_lines(env, code, f"KOHO-TICK operating point, code {code}, {tag}", setting, temp, supply,
+                          None, SETTLED, f" rshunt={OPERATING_SHUNT}")
+    lines += [
+        ".control",
+        "save v(clk)",
+        "tran 1n 1n",
+        f"wrnodev {tag}.nodes",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def nodesets(path):
+    """.nodeset lines for every node of the macro in a wrnodev file, except those held by .ic."""
+    if not os.path.exists(path):
+        raise SimulationError(f"the operating point run wrote no {path}")
+    held = {node for node, _ in HELD_AT_START}
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+            if not match or not match.group(1).startswith("xdut.") or match.group(1) in held:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{path}: no voltage in {line.strip()!r}")
+            if value != value or abs(value) > 10:
+                raise SimulationError(f"{path}: {match.group(1)} is at {value:g} V")
+            found.append(f"+ v({match.group(1)})={value:.6g}")
+    if len(found) < len(START_LEVELS):
+        raise SimulationError(f"{path}: {len(found)} nodes of the macro")
+    return [".nodeset"] + found
+
+
+def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None, enable_low=None, start=SETTLED,
+                    guesses=()):
+    """One oscillator transient at a trim code, stopped at a count of CLK rising edges."""
+    supply = env["vdd"] if vdd is None else vdd
+    # Stop past the edge's middle, so the last edge is whole for the measurement.
+    high, low = 0.8 * supply, 0.2 * supply
+    lines = circuit_lines(env, code, f"KOHO-TICK oscillator, code {code}, {tag}", setting, temp, supply, enable_low,
+                          start)
+    lines += list(guesses)
+    saved = ["v(clk)", "i(vdd)", "v(en)"]
+    if start == SETTLED:
+        saved += [f"v({node})" for node in (*START_LEVELS, *START_GROUNDED, *START_RUNNING)]
+    lines += [
         "Btemp temp_probe 0 v=temper",
         "Rtemp temp_probe 0 1meg",
         ".control",
-        "save v(clk) v(en) i(vdd) v(temp_probe)",
+        f"save {' '.join(saved)} v(temp_probe)",
         # stop at each rising edge of CLK, then at the fall after it
         f"stop when v(clk) > {high:g}",
         f"tran {setting['step']} {stop_us:g}u",
         "let rises = 1",
+        f'echo "0 0" > {tag}.progress',
         f"while rises < {rises:d}",
         "  let now = time[length(time) - 1]",
         f"  if now > {stop_us * 0.999e-6:g}",
@@ -95,14 +193,16 @@ def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None
         f"  stop when v(clk) > {high:g}",
         "  resume",
         "  let rises = rises + 1",
+        "  let now = time[length(time) - 1]",
+        f'  echo "$&now $&rises" > {tag}.progress',
         "end",
         "delete all",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {tag}.dat v(clk) i(vdd) v(en)",
+        f"wrdata {tag}.dat {' '.join(saved)}",
         "let used = v(temp_probe)[0]",
         'echo "temper = $&used"',
-        "rusage time",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -125,6 +225,8 @@ def run_deck(folder, name, text):
 
 def check_log(output, returncode, where):
     """Raise on a stalled or failed run; warnings such as gmin stepping notes pass."""
+    if OPERATING_POINT_LOST.search(output):
+        raise SimulationError(f"the operating point failed on {where}")
     if STALL.search(output):
         raise StallError(f"ngspice stalled on {where}")
     if returncode != 0 or FAILURE.search(output):
@@ -141,7 +243,7 @@ def used_temperature(output):
 
 def describe(setting):
     """The solver setting in words, for the bench's log."""
-    return f"{setting['method']}, step {setting['step']}, chgtol {setting['chgtol']}"
+    return f"{setting['method']}, step {setting['step']}, chgtol {setting['chgtol']}, trtol {setting['trtol']}"
 
 
 def step_ns(setting):
@@ -152,24 +254,41 @@ def step_ns(setting):
     return float(match.group(1))
 
 
-def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTINGS, enable_low=None):
+def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTINGS, enable_low=None, start=SETTLED):
     """Run the oscillator, repeating a stalled run with the next setting; any other failure stops at once."""
+    guesses = ()
+    if start == SETTLED:
+        run_deck(env["dir"], f"{tag}_op", operating_point_deck(env, code, f"{tag}_op", settings[0], temp, vdd))
+        guesses = nodesets(os.path.join(env["dir"], f"{tag}_op.nodes"))
     for number, setting in enumerate(settings, start=1):
         name = f"{tag}_try{number}"
         try:
-            deck = oscillator_deck(env, code, name, stop_us, rises, setting, temp, vdd, enable_low)
+            deck = oscillator_deck(env, code, name, stop_us, rises, setting, temp, vdd, enable_low, start, guesses)
             output = run_deck(env["dir"], name, deck)
         except StallError as error:
             print(f"kt_sim: {error} with {describe(setting)}", flush=True)
             continue
         print(f"kt_sim: {tag} ran with {describe(setting)}", flush=True)
         data = kt_measure.read_record(os.path.join(env["dir"], f"{name}.dat"))
+        if start == SETTLED:
+            check_start(data, env["vdd"] if vdd is None else vdd, tag, None if enable_low is None else enable_low[0])
         return data, used_temperature(output), step_ns(setting)
     raise SimulationError(f"{tag} stalled with every solver setting")
 
 
-def oscillate(env, code, tag, stop_us, skip=3, count=2, temp=None, vdd=None):
-    """Steady figures of one oscillator run, stopped once the measured periods are in."""
+def check_start(data, supply, tag, enable_fall=None):
+    """Fail a settled run whose first point is not the running operating point in phase A."""
+    window = kt_measure.running_window(data, before=enable_fall)
+    offsets = kt_measure.start_state(data, supply, window, START_LEVELS, START_GROUNDED, START_RUNNING,
+                                     GROUND_TOLERANCE, RUNNING_TOLERANCE)
+    print(f"kt_sim: {tag} started settled, " + ", ".join(
+        f"{name.split('.')[-1].upper()} {value * 1e3:+.2f} mV" for name, value in offsets.items())
+        + " from the mean of the last whole period", flush=True)
+    return offsets
+
+
+def oscillate(env, code, tag, stop_us, skip=SETTLED_SKIP, count=1, temp=None, vdd=None):
+    """Steady figures of one settled run, stopped once the measured periods are in."""
     data, used, step = record(env, code, tag, stop_us, skip + count + 1, temp, vdd)
     figures = kt_measure.steady(data, skip=skip, count=count)
     figures["temp_c"] = used

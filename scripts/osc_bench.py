@@ -9,26 +9,30 @@ import kt_sim
 
 NOMINAL_CODE = 53
 STEADY_US = 400
-STARTUP_US = 800
-STARTUP_RISES = 14
 SUPPLY_LOW = 1.08
 SUPPLY_HIGH = 1.32
+MISMATCH_SKIP = 0
 
-# EN falls 10 ns after CLK rise 3, inside that phase B, and stays low for
+# The start-up record stops at the seventh CLK rise, which leaves 3 whole
+# periods after a settling point as late as the fourth rise.
+STARTUP_US = 600
+STARTUP_RISES = 7
+
+# EN falls 10 ns after CLK rise 2, inside that phase B, and stays low for
 # longer than a phase, so the core stops before EN returns.
-TOGGLE_RISE = 3
+TOGGLE_RISE = 2
 TOGGLE_DELAY = 10e-9
 TOGGLE_LOW = 20e-6
-TOGGLE_AFTER = 3
-TOGGLE_US = 700
+TOGGLE_AFTER = 2
+TOGGLE_US = 500
 SHORT_FRACTION = 0.9
 
 # EN is high for 1 us only, so the core stops in its first phase A; the
 # current is averaged once the bias and the logic have come to rest.
 STANDBY_OFF = 3e-6
-STANDBY_FROM = 50e-6
-STANDBY_TO = 99e-6
-STANDBY_US = 100
+STANDBY_FROM = 30e-6
+STANDBY_TO = 59e-6
+STANDBY_US = 60
 
 
 def trim_code():
@@ -49,6 +53,14 @@ def steady(env):
     return figures
 
 
+def mismatch(env):
+    # The first whole period carries the start transient of every sample alike,
+    # so the spread over the samples is that of the settled period.
+    figures = kt_sim.oscillate(env, trim_code(), "osc", STEADY_US, skip=MISMATCH_SKIP)
+    del figures["temp_c"]
+    return figures
+
+
 def supply(env):
     low = kt_sim.oscillate(env, trim_code(), "supply_low", STEADY_US, vdd=SUPPLY_LOW)
     high = kt_sim.oscillate(env, trim_code(), "supply_high", STEADY_US, vdd=SUPPLY_HIGH)
@@ -58,7 +70,7 @@ def supply(env):
 
 
 def startup(env):
-    data, _, step = kt_sim.record(env, trim_code(), "startup", STARTUP_US, STARTUP_RISES)
+    data, _, step = kt_sim.record(env, trim_code(), "startup", STARTUP_US, STARTUP_RISES, start=kt_sim.RAMPED)
     figures = kt_measure.settling(data)
     figures["step_ns"] = step
     return figures
@@ -85,7 +97,8 @@ def entoggle(env):
 
 
 def standby(env):
-    data, _, step = kt_sim.record(env, trim_code(), "standby", STANDBY_US, 1, enable_low=(STANDBY_OFF, 1.0))
+    data, _, step = kt_sim.record(env, trim_code(), "standby", STANDBY_US, 1, enable_low=(STANDBY_OFF, 1.0),
+                                  start=kt_sim.RAMPED)
     clock = kt_measure.column(data, "clk")
     if clock.max() > 0.5 * env["vdd"]:
         time = kt_measure.column(data, "time")
@@ -93,7 +106,7 @@ def standby(env):
     return {"current_na": kt_measure.mean_current(data, STANDBY_FROM, STANDBY_TO), "step_ns": step}
 
 
-BENCHES = {"osc": steady, "mc": steady, "supply": supply, "startup": startup, "entoggle": entoggle,
+BENCHES = {"osc": steady, "mc": mismatch, "supply": supply, "startup": startup, "entoggle": entoggle,
            "standby": standby}
 
 

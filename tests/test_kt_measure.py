@@ -103,13 +103,13 @@ def test_supply_sensitivity_sign_and_order():
         km.supply_sensitivity(32.0, 32.24, 1.32, 1.08)
 
 
-def toggle_record(highs, enable_off, enable_on, stop, step=1e-9):
-    """CLK high over the given intervals, EN high from 1 us except between its off and on times."""
+def toggle_record(highs, enable_off, enable_on, stop, step=1e-9, enable_from=1e-6):
+    """CLK high over the given intervals, EN high from enable_from except between its off and on times."""
     time = np.arange(0.0, stop, step)
     clock = np.zeros_like(time)
     for start, end in highs:
         clock[(time >= start) & (time < end)] = 1.2
-    enable = 1.2 * ((time > 1e-6) & ~((time > enable_off) & (time < enable_on)))
+    enable = 1.2 * ((time >= enable_from) & ~((time > enable_off) & (time < enable_on)))
     return {"time": time, "v(clk)": clock, "v(en)": enable}
 
 
@@ -148,6 +148,17 @@ def test_enable_toggle_counts_short_pulses():
     assert km.enable_toggle(toggle_record(HIGHS, 80.01e-6, 100e-6, 200e-6), 2 * PHASE)["short_pulses"] == 8
 
 
+def test_enable_toggle_takes_en_high_from_the_start():
+    print("toggle: EN high from t = 0, a fall and a return, measured as with an EN rise first; a second fall fails")
+    settled = km.enable_toggle(toggle_record(HIGHS, 80.01e-6, 100e-6, 200e-6, enable_from=0.0), PHASE)
+    assert settled["short_pulses"] == 0
+    assert settled["restart_us"] == pytest.approx(50.0, rel=1e-3)
+    record = toggle_record(HIGHS, 80.01e-6, 100e-6, 200e-6, enable_from=0.0)
+    record["v(en)"][(record["time"] > 170e-6) & (record["time"] < 175e-6)] = 0.0
+    with pytest.raises(km.MeasureError):
+        km.enable_toggle(record, PHASE)
+
+
 @pytest.mark.parametrize("enable_off, enable_on, stop", [
     (70e-6, 100e-6, 200e-6),
     (80.01e-6, 190e-6, 200e-6),
@@ -173,3 +184,62 @@ def test_mean_current_of_a_step_and_its_window():
         km.mean_current(record, 50e-6, 120e-6)
     with pytest.raises(km.MeasureError):
         km.mean_current({"time": time, "i(vdd)": current}, 0.0, 100e-6)
+
+
+def settled_record(offset=0.0, bgood=1.2, c1=0.0, stop=130e-6, step=50e-9):
+    """A settled start: clock from 15 us, bias nodes rippling about their start, and the start-state nodes."""
+    period = 1 / 32768
+    time = np.arange(0.0, stop, step)
+    phase = ((time - 15e-6) % period) < 0.5 * period
+    clock = np.where((time >= 15e-6) & phase, 1.2, 0.0)
+    ripple = 1e-3 * np.sin(2 * np.pi * time / period)
+    record = {
+        "time": time, "v(clk)": clock, "i(vdd)": -250e-9 * np.ones_like(time), "v(en)": 1.2 * np.ones_like(time),
+        "v(xdut.vbp)": 0.86 + ripple, "v(xdut.iref)": 0.687 + ripple, "v(xdut.bgood)": bgood * np.ones_like(time),
+        "v(xdut.xbias.boost)": np.zeros_like(time), "v(xdut.c1)": np.full_like(time, 0.1), "v(xdut.c2)": np.zeros_like(time),
+    }
+    record["v(xdut.vbp)"][0] += offset
+    record["v(xdut.c1)"][0] = c1
+    return record
+
+
+START = {"levels": {"xdut.bgood": True, "xdut.xbias.boost": False}, "grounded": ("xdut.c1", "xdut.c2"),
+         "running": ("xdut.vbp", "xdut.iref"), "ground_tolerance": 1e-3, "running_tolerance": 3e-3}
+
+
+def test_running_window_is_the_last_whole_period_before_a_time():
+    print("running window: the last whole period, or the last before EN falls; too few rises fail")
+    record = settled_record()
+    start, stop = km.running_window(record)
+    assert stop - start == pytest.approx(1 / 32768, rel=3e-3)
+    assert stop == pytest.approx(15e-6 + 3 / 32768, abs=0.1e-6)
+    early = km.running_window(record, before=80e-6)
+    assert early[1] == pytest.approx(15e-6 + 2 / 32768, abs=0.1e-6)
+    with pytest.raises(km.MeasureError):
+        km.running_window(record, before=40e-6)
+
+
+def test_start_state_passes_a_settled_start_and_reports_offsets():
+    print("start state: bias nodes 0.5 mV from their running mean pass, with the offset reported")
+    record = settled_record(offset=0.5e-3)
+    offsets = km.start_state(record, 1.2, km.running_window(record), **START)
+    assert offsets["xdut.vbp"] == pytest.approx(0.5e-3, abs=0.1e-3)
+    assert offsets["xdut.iref"] == pytest.approx(0.0, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("change", [{"offset": 5e-3}, {"offset": -5e-3}, {"bgood": 0.3}, {"c1": 0.05}, {"c1": -2e-3}])
+def test_start_state_catches_an_unsettled_start(change):
+    print(f"start state: {change} fails")
+    record = settled_record(**change)
+    with pytest.raises(km.MeasureError):
+        km.start_state(record, 1.2, km.running_window(record), **START)
+
+
+def test_start_state_needs_its_nodes_and_a_window_inside_the_record():
+    print("start state: a missing node or a window past the record fails")
+    record = settled_record()
+    del record["v(xdut.iref)"]
+    with pytest.raises(km.MeasureError):
+        km.start_state(record, 1.2, (40e-6, 70e-6), **START)
+    with pytest.raises(km.MeasureError):
+        km.start_state(settled_record(), 1.2, (100e-6, 200e-6), **START)

@@ -6,6 +6,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import kt_measure  # noqa: E402
 import kt_sim  # noqa: E402
 import osc_bench  # noqa: E402
 
@@ -52,16 +53,88 @@ def test_deck_places_temperature_supply_and_code():
     assert ".param code=53 vsup=1.2" in default
 
 
-def test_deck_ramps_the_supply_and_stops_on_clock_edges():
-    print("deck: the supply starts at 0 V, and the run stops at the asked count of CLK rises")
+def test_deck_stops_on_clock_edges():
+    print("deck: the run stops at the asked count of CLK rises, past the middle of each edge")
     first = kt_sim.SETTINGS[0]
     lines = [line.strip() for line in kt_sim.oscillator_deck(ENV, 53, "t", 400, 6, first, vdd=1.32).splitlines()]
-    assert f".param vstart=0 tramp={kt_sim.SUPPLY_RAMP}" in lines
     assert "stop when v(clk) > 1.056" in lines
     assert "stop when v(clk) < 0.264" in lines
     assert "while rises < 6" in lines
     assert lines.index("stop when v(clk) > 1.056") < lines.index(f"tran {first['step']} 400u")
     assert not any("uic" in line or "rshunt" in line for line in lines)
+
+
+def test_settled_deck_holds_the_capacitors_and_the_phase_in_the_operating_point_only():
+    print("deck: a settled start has the supply and EN up at t = 0, .ic without uic on C1, C2 and CMP, and saves its state")
+    first = kt_sim.SETTINGS[0]
+    lines = [line.strip() for line in kt_sim.oscillator_deck(ENV, 53, "t", 400, 6, first, vdd=1.08).splitlines()]
+    assert f".param vstart=1.08 tramp={kt_sim.SUPPLY_RAMP} enstart=1.08 ten={kt_sim.ENABLE_RISE}" in lines
+    assert ".ic v(xdut.c1)=0 v(xdut.c2)=0 v(xdut.cmp)=1.08" in lines
+    assert lines.index(".ic v(xdut.c1)=0 v(xdut.c2)=0 v(xdut.cmp)=1.08") > lines.index(f'.include "{kt_sim.ROOT}/cells/koho_tick.sp"')
+    saved = next(line for line in lines if line.startswith("save "))
+    written = next(line for line in lines if line.startswith("wrdata "))
+    for node in ("xdut.bgood", "xdut.xbias.kickb", "xdut.xbias.boost", "xdut.vbp", "xdut.iref", "xdut.c1", "xdut.cmp"):
+        assert f"v({node})" in saved.split() and f"v({node})" in written.split()
+    assert "rusage all" in lines
+    assert not any("uic" in line for line in lines)
+
+
+def test_ramped_deck_starts_from_a_dead_supply_with_en_low():
+    print("deck: a ramped start raises the supply from 0 V and EN at 2 us, with no .ic")
+    first = kt_sim.SETTINGS[0]
+    lines = kt_sim.oscillator_deck(ENV, 53, "t", 400, 6, first, start=kt_sim.RAMPED).splitlines()
+    assert f".param vstart=0 tramp={kt_sim.SUPPLY_RAMP} enstart=0 ten={kt_sim.ENABLE_RISE}" in lines
+    assert not any(line.startswith(".ic") for line in lines)
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.oscillator_deck(ENV, 53, "t", 400, 6, first, start="warm")
+
+
+def test_deck_writes_its_progress():
+    print("deck: each CLK rise rewrites the progress file with the simulated time and the count")
+    lines = [line.strip() for line in kt_sim.oscillator_deck(ENV, 53, "osc_try1", 400, 6, kt_sim.SETTINGS[0]).splitlines()]
+    assert 'echo "0 0" > osc_try1.progress' in lines
+    assert 'echo "$&now $&rises" > osc_try1.progress' in lines
+    assert lines.index('echo "$&now $&rises" > osc_try1.progress') == lines.index("let rises = rises + 1") + 2
+    assert lines.index("while rises < 6") < lines.index("let rises = rises + 1")
+
+
+def test_operating_point_deck_shunts_every_node_and_writes_its_voltages():
+    print("operating point: 1 TOhm shunts, the same holds as the run, and wrnodev after a 1 ns transient")
+    lines = [line.strip() for line in kt_sim.operating_point_deck(ENV, 53, "osc_op", kt_sim.SETTINGS[0], temp=0, vdd=1.08).splitlines()]
+    assert any(line.startswith(".option") and "rshunt=1e12" in line for line in lines)
+    assert ".ic v(xdut.c1)=0 v(xdut.c2)=0 v(xdut.cmp)=1.08" in lines
+    assert ".temp 0" in lines
+    assert lines.index("tran 1n 1n") < lines.index("wrnodev osc_op.nodes")
+    run = kt_sim.oscillator_deck(ENV, 53, "osc_try1", 400, 5, kt_sim.SETTINGS[0], guesses=[".nodeset", "+ v(xdut.vbp)=0.86"])
+    assert "rshunt" not in run and "+ v(xdut.vbp)=0.86" in run.splitlines()
+
+
+def test_nodesets_take_the_macro_nodes_and_leave_the_held_ones(tmp_path):
+    print("nodesets: macro nodes become .nodeset lines, held and bench nodes stay out, NaN or a missing file fails")
+    path = tmp_path / "osc_op.nodes"
+    path.write_text(NODES)
+    lines = kt_sim.nodesets(str(path))
+    assert lines[0] == ".nodeset"
+    assert "+ v(xdut.vbp)=0.859" in lines and "+ v(xdut.xbias.ng)=0.158" in lines
+    assert not any("xdut.c1" in line or "xdut.cmp)" in line or "v(vdd)" in line or "v(clk)" in line for line in lines)
+    path.write_text(NODES.replace("0.859", "-nan"))
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.nodesets(str(path))
+    path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n")
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.nodesets(str(path))
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.nodesets(str(tmp_path / "absent.nodes"))
+
+
+def test_log_check_fails_on_a_lost_operating_point():
+    print("log check: a fallback to a transient operating point fails, as does a failed one")
+    with pytest.raises(kt_sim.SimulationError) as caught:
+        kt_sim.check_log("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n", 0, "deck")
+    assert not isinstance(caught.value, kt_sim.StallError)
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.check_log("Error: The operating point could not be simulated successfully.\n", 0, "deck")
+    kt_sim.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\ntemper = 27\n", 0, "deck")
 
 
 def test_deck_holds_enable_high_unless_a_low_interval_is_given():
@@ -82,15 +155,60 @@ def test_a_failing_run_raises(tmp_path):
         kt_sim.run_deck(str(tmp_path), "broken", "broken deck\nXbad a b nosuchcell\n.tran 1n 2n\n.end\n")
 
 
+NODES = """* Intermediate Transient Solution
+.ic v(vdd) = 1.2
+.ic v(xdut.xbias.ng) = 0.158
+.ic v(xdut.vbp) = 0.859
+.ic v(xdut.iref) = 0.687
+.ic v(xdut.c1) = 1.3e-05
+.ic v(xdut.cmp) = 1.2
+.ic v(xdut.bgood) = 1.2
+.ic v(xdut.run) = 1.2
+.ic v(xdut.xbias.kickb) = 1.2
+.ic v(xdut.xbias.boost) = 6.9e-08
+.ic v(clk) = 2e-09
+"""
+
+
+def write_nodes(folder, name):
+    """The wrnodev file that an operating point run leaves."""
+    if name.endswith("_op"):
+        (folder / f"{name}.nodes").write_text(NODES)
+        return True
+    return False
+
+
+def settled_lines(stop=130e-6, step=50e-9, vbp_start=0.86, boost=0.0):
+    """wrdata text of a settled run: CLK from 15 us and every start-state node in place."""
+    period = 1 / 32768
+    names = ["time", "v(clk)", "i(vdd)", "v(en)"] + [f"v({node})" for node in (
+        *kt_sim.START_LEVELS, *kt_sim.START_GROUNDED, *kt_sim.START_RUNNING)]
+    rows = [" ".join(names)]
+    for index in range(int(stop / step)):
+        time = index * step
+        clock = 1.2 if time >= 15e-6 and (time - 15e-6) % period < 0.5 * period else 0.0
+        values = {"time": time, "v(clk)": clock, "i(vdd)": -2.5e-7, "v(en)": 1.2}
+        for node, high in kt_sim.START_LEVELS.items():
+            values[f"v({node})"] = 1.2 if high else boost
+        for node in kt_sim.START_GROUNDED:
+            values[f"v({node})"] = 0.0 if index == 0 else 0.1
+        values["v(xdut.vbp)"] = vbp_start if index == 0 else 0.86
+        values["v(xdut.iref)"] = 0.687
+        rows.append(" ".join(f"{values[name]:.9e}" for name in names))
+    return "\n".join(rows) + "\n"
+
+
 def test_a_stalled_run_is_repeated_once_at_the_shorter_step(monkeypatch, tmp_path):
     print("record: a stall moves on to the 10 ns setting, two stalls fail, other errors stop at once")
     decks = []
 
     def stall_once(folder, name, text):
+        if write_nodes(tmp_path, name):
+            return "temper = 27\n"
         decks.append(text)
         if len(decks) == 1:
             raise kt_sim.StallError("timestep too small")
-        (tmp_path / f"{name}.dat").write_text("time v(clk)\n0 0\n1e-6 1.2\n2e-6 0\n")
+        (tmp_path / f"{name}.dat").write_text(settled_lines())
         return "temper = 27\n"
 
     monkeypatch.setattr(kt_sim, "run_deck", stall_once)
@@ -98,8 +216,11 @@ def test_a_stalled_run_is_repeated_once_at_the_shorter_step(monkeypatch, tmp_pat
     _, used, step = kt_sim.record(env, 53, "t", 10, 6)
     assert used == 27.0 and step == 10.0
     assert "tran 20n 10u" in decks[0] and "tran 10n 10u" in decks[1]
+    assert "trtol=7" in decks[0] and "trtol=7" in decks[1]
 
     def always_stall(folder, name, text):
+        if write_nodes(tmp_path, name):
+            return "temper = 27\n"
         raise kt_sim.StallError("timestep too small")
 
     monkeypatch.setattr(kt_sim, "run_deck", always_stall)
@@ -109,6 +230,8 @@ def test_a_stalled_run_is_repeated_once_at_the_shorter_step(monkeypatch, tmp_pat
     calls = []
 
     def broken(folder, name, text):
+        if write_nodes(tmp_path, name):
+            return "temper = 27\n"
         calls.append(name)
         raise kt_sim.SimulationError("no such vector")
 
@@ -116,6 +239,53 @@ def test_a_stalled_run_is_repeated_once_at_the_shorter_step(monkeypatch, tmp_pat
     with pytest.raises(kt_sim.SimulationError):
         kt_sim.record(env, 53, "t", 10, 6)
     assert len(calls) == 1
+
+
+@pytest.mark.parametrize("change, passes", [
+    ({}, True),
+    ({"vbp_start": 0.861}, True),
+    ({"vbp_start": 0.87}, False),
+    ({"vbp_start": 0.85}, False),
+    ({"boost": 1.2}, False),
+])
+def test_a_settled_run_must_start_at_its_operating_point(monkeypatch, tmp_path, change, passes):
+    print(f"record: a settled run with {change or 'every node in place'} {'passes' if passes else 'fails'}")
+
+    def run(folder, name, text):
+        if not write_nodes(tmp_path, name):
+            (tmp_path / f"{name}.dat").write_text(settled_lines(**change))
+        return "temper = 27\n"
+
+    monkeypatch.setattr(kt_sim, "run_deck", run)
+    env = dict(ENV, dir=str(tmp_path))
+    if passes:
+        kt_sim.record(env, 53, "t", 130, 4)
+    else:
+        with pytest.raises(kt_measure.MeasureError):
+            kt_sim.record(env, 53, "t", 130, 4)
+    # a ramped run saves none of these nodes and is not checked
+    (tmp_path / "plain.dat").write_text("time v(clk) i(vdd) v(en)\n0 0 -1e-7 0\n1e-6 1.2 -1e-7 1.2\n2e-6 0 -1e-7 1.2\n")
+    monkeypatch.setattr(kt_sim, "run_deck", lambda folder, name, text: (
+        (tmp_path / f"{name}.dat").write_text((tmp_path / "plain.dat").read_text()), "temper = 27\n")[1])
+    kt_sim.record(env, 53, "r", 10, 2, start=kt_sim.RAMPED)
+
+
+def test_oscillate_measures_the_fourth_period(monkeypatch, tmp_path):
+    print("oscillate: a settled run stops at CLK rise 5 and measures the fourth whole period")
+    decks = []
+
+    def run(folder, name, text):
+        if write_nodes(tmp_path, name):
+            return "temper = 27\n"
+        decks.append(text)
+        (tmp_path / f"{name}.dat").write_text(settled_lines(stop=170e-6))
+        return "temper = 27\n"
+
+    monkeypatch.setattr(kt_sim, "run_deck", run)
+    figures = kt_sim.oscillate(dict(ENV, dir=str(tmp_path)), 53, "t", 400)
+    assert "while rises < 5" in decks[0]
+    assert figures["freq_khz"] == pytest.approx(32.768, rel=3e-3)
+    assert figures["step_ns"] == 20.0
 
 
 def test_step_is_read_in_ns():

@@ -57,6 +57,25 @@ The three attempts on the whole oscillator were these.
 
 ## Fix
 
-Every oscillator run starts from the supply ramp and runs with gear, chgtol 1e-16 and a 20 ns largest step. A run that stalls is repeated once with a 10 ns step, and a stall there fails the bench. The 1 TΩ shunt and the start without an operating point are gone, and the ladder is down from seven settings to these two. Each oscillator bench prints step_ns, the step of the setting that made its figures (the shorter one, where a bench makes several runs and one of them was repeated). Each record stops at the CLK rising edge that ends its last measured period.
+Every oscillator run runs with gear, chgtol 1e-16 and a 20 ns largest step. At the time of this fix every run started from the supply ramp; the steady-state runs now start settled (see the note on settled starts), and only the start-up and standby runs keep the ramp. A run that stalls is repeated once with a 10 ns step, and a stall there fails the bench. The 1 TΩ shunt of the transient and the start without an operating point are gone (a settled start uses the shunt in a separate operating-point run only), and the ladder is down from seven settings to these two. Each oscillator bench prints step_ns, the step of the setting that made its figures (the shorter one, where a bench makes several runs and one of them was repeated). Each record stops at the CLK rising edge that ends its last measured period.
 
 The cause is in the simulator, not in the circuit, so it can come back with any new block. No setting with a step longer than 20 ns ran the cases above. One period costs 13.4 s of CPU at tt with the 20 ns step and 20 s with the 10 ns step (the osc bench at tt, 190 us of transient in 83.5 s and 124.6 s of analysis), against the 10 s budget, so cpu_budget stays open in signoff/pending.
+
+## Cost of a period with settled starts
+
+With the logic cut to gates and the settled start (see the note on settled starts), one period of the osc run at tt and code 53 costs 19.6 s of analysis (step_ns 20): `signoff sim signoff/koho_tick.toml osc --corner tt` spent 88.2 s on 4.5 periods, plus 4.0 s on the operating-point run, with two more simulations running beside it. A long run of 13.5 periods on the same netlist spent 239.2 s (17.7 s per period) on 33522 accepted and 6116 rejected time points, 102495 Newton iterations and 1719 equations, 213.2 s of it loading the matrix. The 20 ns cap gives 50 points per microsecond on the ramps (about 1525 a period), and each swap adds about 530 points, most of them 1 to 10 ps long while the logic cells switch. The 10 ns step costs 26.7 s per period on the same run.
+
+Three attempts were made to reach 10 s per period, all at tt and code 53 from the settled start, with the periods compared with the 10 ns run at the same period.
+
+| attempt | setting | result |
+|---|---|---|
+| 1. longer step | 30 ns, trtol 7 | stops at 91.4 us |
+| | 40 ns, trtol 7 | stops at 30.4 us |
+| | 50 ns, trtol 7 | stops at 60.9 us |
+| 2. LTE settings, 20 ns step | chgtol 1e-14 | stops at the first swap, 15.3 us |
+| | reltol 1e-3 | stops at the first swap, 15.3 us |
+| | trtol 14 | 16.3 s per period, 46 ppm short, 4.5 periods without a stop |
+| | trtol 28 | 13.7 s per period, 81 ppm short, but mismatch samples 4, 6 and 7 stopped (at 30.4, 121.7 and 30.3 us) of the 7 that were run |
+| 3. step-control probe | a B source that senses V1 − V2 and drives only a capacitor of its own, shaped to shorten the step within about 15 mV of each decision, with a 100 or 200 ns cap | a 5 mV tanh probe hardly shortened the step, and both caps stopped (30.3 and 121.9 us); a 2.7 MHz sine gated by a 15 mV window ran 4.5 periods at 16.3 s per period with a 100 ns cap, but 36% of the steps were rejected and the first period was 506 ppm longer than with the 10 ns step (55 ppm by the fourth); with a 200 ns cap it stopped at 122 us |
+
+Every stop named xdut.xbias.ng and came at a swap. The settings that ran were measured with two or three other simulations beside them, as was the 20 ns reference (18.2 s per period). None came near 10 s per period without stopping, so the setting stays at gear, chgtol 1e-16, trtol 7 and a 20 ns step, repeated once at 10 ns after a stall, and cpu_budget stays open. That setting ran the case set with the settled start: tt, ss_cold and ff_hot at codes 0, 53 and 127 without a stall, and the 30 mismatch samples at tt with one stall each time (sample 24 over 4.5 periods, sample 27 over 1.5 periods), repeated at 10 ns.
