@@ -65,8 +65,10 @@ test:
 signoff: rtl layout
 	signoff run signoff/koho_tick.toml
 
+# print the progress of each run while signoff sim works, since it prints only at the end
 osc: rtl layout
-	signoff sim signoff/koho_tick.toml osc --corner tt
+	signoff sim signoff/koho_tick.toml osc --corner tt --out build/osc & pid=$$!; \
+	$(PYTHON) scripts/progress.py build/osc $$pid; wait $$pid
 
 # run the block benches at the crossings of the ranges, outside CI
 crossings: rtl layout
