@@ -37,10 +37,10 @@ ENABLE_RISE = "2u"
 ENABLE_HELD = (1.0, 2.0)
 
 # The operating point with the supply up diverged at ss in gmin stepping,
-# source stepping and the transient fallback alike. A first run finds it with
-# 1 TOhm from every node to ground, which source stepping follows, and its
-# node voltages become the nodesets of the run itself, which has no shunt.
-OPERATING_SHUNT = "1e12"
+# source stepping and the transient fallback alike. A first run finds it by
+# source stepping alone with 1 TOhm from every node to ground, and its node
+# voltages become the nodesets of the run itself, which has no shunt.
+OPERATING_OPTIONS = " rshunt=1e12 gminsteps=0"
 
 # state of a settled start at its first point: logic levels, grounded nodes,
 # and bias nodes against their mean over a whole running period
@@ -123,7 +123,7 @@ def operating_point_deck(env, code, tag, setting, temp=None, vdd=None):
     """The settled operating point found with a shunt on every node, its node voltages written out."""
     supply = env["vdd"] if vdd is None else vdd
     lines = circuit_lines(env, code, f"KOHO-TICK operating point, code {code}, {tag}", setting, temp, supply,
-                          None, SETTLED, f" rshunt={OPERATING_SHUNT}")
+                          None, SETTLED, OPERATING_OPTIONS)
     lines += [
         ".control",
         "save v(clk)",
@@ -180,7 +180,8 @@ def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None
         f"stop when v(clk) > {high:g}",
         f"tran {setting['step']} {stop_us:g}u",
         "let rises = 1",
-        f'echo "0 0" > {tag}.progress',
+        "let now = time[length(time) - 1]",
+        f'echo "$&now $&rises" > {tag}.progress',
         f"while rises < {rises:d}",
         "  let now = time[length(time) - 1]",
         f"  if now > {stop_us * 0.999e-6:g}",

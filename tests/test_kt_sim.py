@@ -92,16 +92,16 @@ def test_ramped_deck_starts_from_a_dead_supply_with_en_low():
 def test_deck_writes_its_progress():
     print("deck: each CLK rise rewrites the progress file with the simulated time and the count")
     lines = [line.strip() for line in kt_sim.oscillator_deck(ENV, 53, "osc_try1", 400, 6, kt_sim.SETTINGS[0]).splitlines()]
-    assert 'echo "0 0" > osc_try1.progress' in lines
+    assert lines.index('echo "$&now $&rises" > osc_try1.progress') < lines.index("while rises < 6")
     assert 'echo "$&now $&rises" > osc_try1.progress' in lines
-    assert lines.index('echo "$&now $&rises" > osc_try1.progress') == lines.index("let rises = rises + 1") + 2
+    assert lines.index('echo "$&now $&rises" > osc_try1.progress', lines.index("let rises = rises + 1")) == lines.index("let rises = rises + 1") + 2
     assert lines.index("while rises < 6") < lines.index("let rises = rises + 1")
 
 
 def test_operating_point_deck_shunts_every_node_and_writes_its_voltages():
     print("operating point: 1 TOhm shunts, the same holds as the run, and wrnodev after a 1 ns transient")
     lines = [line.strip() for line in kt_sim.operating_point_deck(ENV, 53, "osc_op", kt_sim.SETTINGS[0], temp=0, vdd=1.08).splitlines()]
-    assert any(line.startswith(".option") and "rshunt=1e12" in line for line in lines)
+    assert any(line.startswith(".option") and "rshunt=1e12 gminsteps=0" in line for line in lines)
     assert ".ic v(xdut.c1)=0 v(xdut.c2)=0 v(xdut.cmp)=1.08" in lines
     assert ".temp 0" in lines
     assert lines.index("tran 1n 1n") < lines.index("wrnodev osc_op.nodes")
