@@ -63,7 +63,7 @@ The cause is in the simulator, not in the circuit, so it can come back with any 
 
 ## Cost of a period with settled starts
 
-With the logic cut to gates and the settled start (see the note on settled starts), one period of the osc run at tt and code 53 costs 19.6 s of analysis (step_ns 20): `signoff sim signoff/koho_tick.toml osc --corner tt` spent 88.2 s on 4.5 periods, with two more simulations running beside it, and 93.0 s in `make osc` on a fresh clone. The operating-point run adds about 1 s. A long run of 13.5 periods on the same netlist spent 239.2 s (17.7 s per period) on 33522 accepted and 6116 rejected time points, 102495 Newton iterations and 1719 equations, 213.2 s of it loading the matrix. The 20 ns cap gives 50 points per microsecond on the ramps (about 1525 a period), and each swap adds about 530 points, most of them 1 to 10 ps long while the logic cells switch. The 10 ns step costs 26.7 s per period on the same run.
+With the logic cut to gates and the settled start (see the note on settled starts), one period of the osc run at tt and code 53 costs 14.8 s to 19.6 s of analysis (step_ns 20), with the load of the machine: `signoff sim signoff/koho_tick.toml osc --corner tt` spent 88.2 s on 4.5 periods with two more simulations running beside it. On a quieter machine `make osc` on a fresh clone of commit aeb524c spent 66.7 s on the same 4.5 periods (14.8 s per period) and 0.8 s on the operating-point run, and took 80 s in all. A long run of 13.5 periods on the same netlist spent 239.2 s (17.7 s per period) on 33522 accepted and 6116 rejected time points, 102495 Newton iterations and 1719 equations, 213.2 s of it loading the matrix. The 20 ns cap gives 50 points per microsecond on the ramps (about 1525 a period), and each swap adds about 530 points, most of them 1 to 10 ps long while the logic cells switch. The 10 ns step costs 26.7 s per period on the same run.
 
 Three attempts were made to reach 10 s per period, all at tt and code 53 from the settled start, with the periods compared with the 10 ns run at the same period.
 
