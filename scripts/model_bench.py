@@ -18,9 +18,9 @@ ROOT = kt_sim.ROOT
 STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
 MODEL_SOURCES = ("model/kt_osc.sv", "model/koho_tick.sv", "model/kt_period_tb.sv", "rtl/kt_ctrl.sv")
 
-# same settled periods as the transistor run
-SKIP = 3
-COUNT = 2
+# same settled period as the transistor run
+SKIP = kt_sim.SETTLED_SKIP
+COUNT = 1
 STEADY_US = osc_bench.STEADY_US
 
 # second temperature of every temperature coefficient
@@ -839,7 +839,7 @@ def main():
             model = run_model(env, code, temp, env["vdd"], params_path)
         progress(f"model period {model * 1e6:.5f} us")
         with timed("oscillator run"):
-            transistor = kt_sim.oscillate(env, code, "osc", STEADY_US, skip=SKIP, count=COUNT)
+            transistor = kt_sim.oscillate(env, code, "osc", STEADY_US)
         progress(f"transistor period {transistor['period_us']:.5f} us")
     except (BenchError, kt_sim.SimulationError, kt_measure.MeasureError, OSError, ValueError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)

@@ -75,11 +75,12 @@ def test_split_delay_gives_the_sign_of_the_offset():
 
 
 def test_period_from_rises_skips_and_counts():
-    print("settled period after three skipped periods")
-    rises = [0.0, 100.0, 130.0, 160.0, 190.0, 222.0]
+    print("settled period: the fourth whole period, after three skipped ones")
+    rises = [0.0, 100.0, 130.0, 160.0, 191.0, 222.0]
     assert bench.period_from_rises(rises) == pytest.approx(31.0)
+    assert bench.period_from_rises(rises, skip=1, count=2) == pytest.approx(30.0)
     with pytest.raises(bench.BenchError):
-        bench.period_from_rises(rises[:5])
+        bench.period_from_rises(rises[:4])
 
 
 def test_second_temperature_stays_in_range():
