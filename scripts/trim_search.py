@@ -10,6 +10,11 @@ import kt_sim
 TARGET_KHZ = 32.768
 NOMINAL_CODE = 53
 MAX_RUNS = 4
+
+# A code this close to the target ends the search, so a corner whose first or
+# predicted code lands there needs no neighbour run. The best code is within
+# half a step (0.3%) of the target, so 0.2% keeps the search on a good code.
+ACCEPT_PCT = 0.2
 DRIFT_TEMPS = (0.0, 70.0)
 STOP_US = 400
 
@@ -37,13 +42,13 @@ def error_pct(freq_khz, target=TARGET_KHZ):
     return 100.0 * abs(freq_khz - target) / target
 
 
-def search(measure, start=NOMINAL_CODE, max_runs=MAX_RUNS, target=TARGET_KHZ):
-    """Predict from the laws and the last run, then bracket the target with a neighbour."""
+def search(measure, start=NOMINAL_CODE, max_runs=MAX_RUNS, target=TARGET_KHZ, accept=ACCEPT_PCT):
+    """Predict from the laws and the last run until a code is close enough, else bracket with a neighbour."""
     seen = {start: measure(start)}
     latest = start
 
     # predict from the latest run, leaving one run for the neighbour
-    while len(seen) < max_runs - 1:
+    while len(seen) < max_runs - 1 and error_pct(seen[latest], target) > accept:
         code = predict(latest, seen[latest], target)
         if code in seen:
             break
@@ -53,7 +58,8 @@ def search(measure, start=NOMINAL_CODE, max_runs=MAX_RUNS, target=TARGET_KHZ):
     # Frequency falls as the code rises, so a fast best code is bracketed from above.
     best = min(seen, key=lambda other: error_pct(seen[other], target))
     neighbour = best + (1 if seen[best] > target else -1)
-    if len(seen) < max_runs and 0 <= neighbour <= 127 and neighbour not in seen:
+    if (error_pct(seen[best], target) > accept and len(seen) < max_runs and 0 <= neighbour <= 127
+            and neighbour not in seen):
         seen[neighbour] = measure(neighbour)
     best = min(seen, key=lambda other: error_pct(seen[other], target))
     return best, seen

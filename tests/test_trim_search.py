@@ -35,6 +35,19 @@ def test_search_lands_within_half_percent(scale):
     assert len(calls) <= 4
 
 
+def test_search_stops_on_a_close_code():
+    print("search: a code within the acceptance ends the search, one outside it does not")
+    measure, calls = plant(1.001)
+    code, _ = ts.search(measure)
+    assert (code, calls) == (ts.NOMINAL_CODE, [ts.NOMINAL_CODE])
+    measure, calls = plant(1.004)
+    code, seen = ts.search(measure)
+    assert len(calls) >= 2 and ts.error_pct(seen[code]) < 0.35
+    measure, calls = plant(1.10)
+    code, seen = ts.search(measure)
+    assert len(calls) == 2 and ts.error_pct(seen[code]) <= ts.ACCEPT_PCT
+
+
 def test_search_direction_is_not_swapped():
     print("search: a fast oscillator ends on a higher code, a slow one on a lower code")
     fast, _ = plant(1.10)
