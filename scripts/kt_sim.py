@@ -38,9 +38,11 @@ ENABLE_HELD = (1.0, 2.0)
 
 # The operating point with the supply up diverged at ss in gmin stepping,
 # source stepping and the transient fallback alike. A first run finds it by
-# source stepping alone with 1 TOhm from every node to ground, and its node
-# voltages become the nodesets of the run itself, which has no shunt.
-OPERATING_OPTIONS = " rshunt=1e12 gminsteps=0"
+# source stepping alone with a shunt from every node to ground, and its node
+# voltages become the nodesets of the run itself, which has no shunt. At ss,
+# 27 C and 1.2 V the run with 1 TOhm diverged in kt_bias while 100 GOhm and
+# 10 GOhm converged, so a failed run is repeated with the next shunt.
+OPERATING_SHUNTS = ("1e12", "1e11", "1e10")
 
 # state of a settled start at its first point: logic levels, grounded nodes,
 # and bias nodes against their mean over a whole running period
@@ -119,11 +121,11 @@ def circuit_lines(env, code, title, setting, temp, supply, enable_low, start, op
     return lines
 
 
-def operating_point_deck(env, code, tag, setting, temp=None, vdd=None):
+def operating_point_deck(env, code, tag, setting, temp=None, vdd=None, shunt=OPERATING_SHUNTS[0]):
     """The settled operating point found with a shunt on every node, its node voltages written out."""
     supply = env["vdd"] if vdd is None else vdd
     lines = circuit_lines(env, code, f"KOHO-TICK operating point, code {code}, {tag}", setting, temp, supply,
-                          None, SETTLED, OPERATING_OPTIONS)
+                          None, SETTLED, f" rshunt={shunt} gminsteps=0")
     lines += [
         ".control",
         "save v(clk)",
@@ -259,8 +261,7 @@ def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTING
     """Run the oscillator, repeating a stalled run with the next setting; any other failure stops at once."""
     guesses = ()
     if start == SETTLED:
-        run_deck(env["dir"], f"{tag}_op", operating_point_deck(env, code, f"{tag}_op", settings[0], temp, vdd))
-        guesses = nodesets(os.path.join(env["dir"], f"{tag}_op.nodes"))
+        guesses = settled_nodesets(env, code, tag, settings[0], temp, vdd)
     for number, setting in enumerate(settings, start=1):
         name = f"{tag}_try{number}"
         try:
@@ -275,6 +276,20 @@ def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTING
             check_start(data, env["vdd"] if vdd is None else vdd, tag, None if enable_low is None else enable_low[0])
         return data, used_temperature(output), step_ns(setting)
     raise SimulationError(f"{tag} stalled with every solver setting")
+
+
+def settled_nodesets(env, code, tag, setting, temp=None, vdd=None, shunts=OPERATING_SHUNTS):
+    """Nodesets of a settled start from the first shunted operating-point run that converges."""
+    for shunt in shunts:
+        name = f"{tag}_op{shunt}"
+        try:
+            run_deck(env["dir"], name, operating_point_deck(env, code, name, setting, temp, vdd, shunt))
+        except SimulationError as error:
+            print(f"kt_sim: {error} with a shunt of {shunt} Ohm", flush=True)
+            continue
+        print(f"kt_sim: {tag} operating point found with a shunt of {shunt} Ohm", flush=True)
+        return nodesets(os.path.join(env["dir"], f"{name}.nodes"))
+    raise SimulationError(f"{tag}: the operating point failed with every shunt")
 
 
 def check_start(data, supply, tag, enable_fall=None):

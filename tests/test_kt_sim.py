@@ -1,6 +1,7 @@
 """Tests of the command-bench helpers"""
 
 import os
+import re
 import sys
 
 import pytest
@@ -102,6 +103,8 @@ def test_operating_point_deck_shunts_every_node_and_writes_its_voltages():
     print("operating point: 1 TOhm shunts, the same holds as the run, and wrnodev after a 1 ns transient")
     lines = [line.strip() for line in kt_sim.operating_point_deck(ENV, 53, "osc_op", kt_sim.SETTINGS[0], temp=0, vdd=1.08).splitlines()]
     assert any(line.startswith(".option") and "rshunt=1e12 gminsteps=0" in line for line in lines)
+    shunted = kt_sim.operating_point_deck(ENV, 53, "osc_op", kt_sim.SETTINGS[0], shunt="1e10")
+    assert "rshunt=1e10 gminsteps=0" in shunted and "rshunt=1e12" not in shunted
     assert ".ic v(xdut.c1)=0 v(xdut.c2)=0 v(xdut.cmp)=1.08" in lines
     assert ".temp 0" in lines
     assert lines.index("tran 1n 1n") < lines.index("wrnodev osc_op.nodes")
@@ -172,7 +175,7 @@ NODES = """* Intermediate Transient Solution
 
 def write_nodes(folder, name):
     """The wrnodev file that an operating point run leaves."""
-    if name.endswith("_op"):
+    if re.search(r"_op[0-9e]+$", name):
         (folder / f"{name}.nodes").write_text(NODES)
         return True
     return False
@@ -328,3 +331,23 @@ def test_trim_code_comes_from_the_run(monkeypatch):
         monkeypatch.setenv("SIGNOFF_CODE", bad)
         with pytest.raises(kt_sim.SimulationError):
             osc_bench.trim_code()
+
+
+def test_operating_point_tries_the_next_shunt(tmp_path, monkeypatch):
+    print("operating point: a failed shunted run is repeated with the next shunt, and all failing fails")
+    env = dict(ENV, dir=str(tmp_path))
+    tried = []
+
+    def run_deck(folder, name, text):
+        tried.append(name)
+        if "1e12" in name:
+            raise kt_sim.SimulationError("the operating point failed")
+        (tmp_path / f"{name}.nodes").write_text(NODES)
+        return ""
+    monkeypatch.setattr(kt_sim, "run_deck", run_deck)
+    lines = kt_sim.settled_nodesets(env, 53, "osc", kt_sim.SETTINGS[0])
+    assert tried == ["osc_op1e12", "osc_op1e11"] and "+ v(xdut.vbp)=0.859" in lines
+    tried.clear()
+    with pytest.raises(kt_sim.SimulationError):
+        kt_sim.settled_nodesets(env, 53, "osc", kt_sim.SETTINGS[0], shunts=("1e12",))
+    assert tried == ["osc_op1e12"]

@@ -10,7 +10,7 @@ With the supply up the operating point is hard to find. Without the holds it fai
 
 A settled run is therefore two ngspice runs:
 
-1. `NAME_op` holds C1, C2 and CMP, adds the shunt, finds the operating point by source stepping alone (`gminsteps=0`, because gmin stepping fails there first and costs seconds), runs a 1 ns transient and writes every node voltage with `wrnodev`.
+1. `NAME_opSHUNT` holds C1, C2 and CMP, adds the shunt, finds the operating point by source stepping alone (`gminsteps=0`, because gmin stepping fails there first and costs seconds), runs a 1 ns transient and writes every node voltage with `wrnodev`. At ss, 27 °C and 1.2 V (the trim search's condition at ss_cold) this run diverged in kt_bias with 1 TΩ, with and without gmin stepping and with 200 source steps, while 100 GΩ and 10 GΩ converged, so a failed run is repeated with 100 GΩ and then 10 GΩ before the bench fails.
 2. `NAME_tryN` is the oscillator run without the shunt, with those voltages as `.nodeset` on every node of the macro except the held ones. Its operating point converges at once (0.44 s of analysis at ss_cold).
 
 The first run costs 0.8 s to 1.6 s of analysis at tt, ss_cold and ff_hot, codes 0, 53 and 127, and in the mismatch samples tried, and gives the same node voltages within 10 uV as with gmin stepping first. A failed operating point goes on silently as a transient one and can leave the phase and the bias latches anywhere, so either run fails on "Transient op started" or "operating point could not be simulated" in its log, and the oscillator run is checked at its first point:
