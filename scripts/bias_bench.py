@@ -220,6 +220,7 @@ set wr_singlescale
 set wr_vecnames
 tran 20n {STOP_TIME}
 wrdata start_{case}.dat i(vir) i(vdd_bias) i(vref_meter)
+rusage time
 .endc
 .end
 """
@@ -248,6 +249,7 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 10 0.1 1g
 wrdata loop_current.dat i(vprobe)
+rusage time
 .endc
 .end
 """

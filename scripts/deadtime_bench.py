@@ -126,6 +126,7 @@ let reset = -i(vdrain_reset)
 set wr_singlescale
 set wr_vecnames
 wrdata threshold.dat pass reset
+rusage time
 .endc
 .end
 """
@@ -184,6 +185,7 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata edges.dat v(outrise) v(outfall) v(c1) v(c2) v(r)
+rusage time
 .endc
 .end
 """
@@ -239,6 +241,7 @@ tran {step} {edges['stop']:.6e} 0 {step}
 set wr_singlescale
 set wr_vecnames
 wrdata deadtime.dat v(pa) v(pb) v(ra) v(rb) v(cmp) v(c1) v(c2) v(r) v(bias_bgood)
+rusage time
 .endc
 .end
 """

@@ -266,6 +266,7 @@ wrdata noise_rppd.dat onoise_spectrum
 noise v(nhigh) ihigh dec 5 1k 10k
 setplot previous
 wrdata noise_rhigh.dat onoise_spectrum
+rusage time
 .endc
 .end
 """
@@ -321,6 +322,7 @@ write mirror_same.raw
 noise v(r,c1) iprobe {sweep()} 1
 setplot previous
 write mirror_difference.raw
+rusage time
 .endc
 .end
 """
@@ -373,6 +375,7 @@ echo "ng_cmp = $&v(xbias_cmp.ng)"
 echo "iref = $&v(iref)"
 echo "iref_cmp = $&v(iref_cmp)"
 write {name}.raw
+rusage time
 .endc
 .end
 """
@@ -400,6 +403,7 @@ echo "node = $&node"
 noise v(cmpout) vramp {sweep()} 1
 setplot previous
 write decision.raw
+rusage time
 .endc
 .end
 """

@@ -280,6 +280,7 @@ def mirror_deck(env, code, temp):
     lines += [
         "let used = v(temp_probe)[0]",
         'echo "temper = $&used"',
+        "rusage time",
         ".endc",
         ".end",
     ]
