@@ -14,7 +14,7 @@ KOHO-TICK is a 32.768 kHz RC relaxation oscillator for the sleep timer of a wear
     R    C1    C2  S2,S4 -->|        |    +------------+    +----+----+
          S5    S6      V2   +--------+                           |
                                                                  |
-     PA PB RA RB to kt_switches, T0..T2 to kt_rarray, B0..B4 to kt_carray
+     PA PB RA RB to kt_switches, T0..T2 to kt_rarray, TRIM4..TRIM0 to kt_carray
 ```
 
 In phase A the comparator compares C1 with the resistor voltage V_R while C2 is held at ground. When C1 reaches V_R the comparator output rises, the switches swap the comparator inputs and release C2, and C1 is reset. Phase B ends when C2 reaches V_R. The Schmitt trigger output is the phase itself, so no flip-flop sits in the loop. Each phase lasts C·(V_R ± V_os)/I_C + t_d, and the period is
@@ -32,7 +32,7 @@ where V_os is the comparator offset, which enters the two phases with opposite s
 | kt_switches | S1 to S6, NMOS | none |
 | kt_rarray | rppd and rhigh string with three coarse segments | none |
 | kt_carray | cap_cmim base plus five binary trim capacitors, one array each for C1 and C2 | none |
-| kt_ctrl | run control, break-before-make drivers, trim decoding and ready counter in sg13g2_stdcell cells | dynamic and leakage |
+| kt_ctrl | run control, release of C1 once the bias runs, break-before-make drivers, coarse trim decoding and the ready latch, 20 sg13g2_stdcell cells with 132 transistors | dynamic and leakage |
 
 ### Why 1.2 V and 32.768 kHz
 
@@ -51,14 +51,16 @@ R is mostly rppd, whose first-order temperature coefficient is +170 ppm/K, with 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| EN | input | high runs the oscillator; low stops it, and a fall during phase B takes effect at the end of that phase |
-| TRIM6 to TRIM0 | input | static trim code, 0 fastest; TRIM6 and TRIM5 select 0 to 3 coarse resistor segments, TRIM4 to TRIM0 add binary capacitor steps |
-| CLK | output | the phase, buffered; high in phase B, from the first whole phase after EN rises |
-| RDY | output | rises at the CLK rise that ends the 16th whole period; low while EN is low, the oscillator is stopped or its bias has not started |
+| EN | input | high runs the oscillator. A fall stops it at the end of the next phase B (of the present one, if EN falls in phase B), or at once while the bias is not yet running |
+| TRIM6 to TRIM0 | input | static trim code, 0 fastest. TRIM6 and TRIM5 select 0 to 3 coarse resistor segments, and TRIM4 to TRIM0 add binary capacitor steps to both capacitor arrays |
+| CLK | output | the phase, buffered, high in phase B, from the first whole phase after the bias runs. It stays low while EN is low |
+| RDY | output | the clock enable, buffered. It rises with the first whole phase once the bias runs, changes only while CLK is low, falls at the stop, and falls at once if the bias fails |
 
 ## Operation
 
-Set the trim code on TRIM6 to TRIM0 and raise EN. The bias starts, BGOOD rises inside the core, and the first CLK pulse is a whole phase B. The period settles within 1% in about 2 periods, and RDY rises at the CLK rise that ends the 16th period. CLK never carries a pulse shorter than one phase. When EN falls in phase A the core stops at once, and when it falls in phase B the core stops at the end of that phase. With EN low the bias is off, both capacitors are held at ground and CLK and RDY are low. A supply ramp with EN tied high starts from reset, because the logic is held in reset until the bias current flows.
+Set the trim code on TRIM6 to TRIM0 and raise EN. The bias starts, and once its current flows (BGOOD inside the core) C1 is released, RDY rises, and the first phase A runs whole. The first CLK pulse is a whole phase B. The period is within 1% of its final value from the third period at every corner, so if you need a settled period, count CLK periods in your clock controller after RDY rises. CLK never carries a pulse shorter than one phase, and RDY changes only while CLK is low, so you may gate CLK with it.
+
+When EN falls, the core runs to the end of the next phase B (of the present one, if EN falls in phase B) and stops there, and RUN, CLK and RDY fall with that phase's end. Stopping only at the end of phase B avoids a race with a swap that the comparator has already begun. With EN low the bias is off, both capacitors are held at ground, and CLK and RDY are low, also while the supply ramps. If the bias fails in a supply dip, RDY falls at once, both capacitors are held, and the phase in progress restarts whole when the bias returns, so CLK gets longer but is not cut. A dip inside the phase B in which EN falls is the one case that cuts a CLK pulse, because the logic cannot tell it from a power-up.
 
 To trim, measure the CLK frequency at 27 °C and 1.2 V against a reference and choose the code that puts it within ±0.5% of 32.768 kHz. Each code step changes the frequency by at most 0.6%, and the codes cover at least 30% above and below the frequency at code 53. The code is kept for the whole temperature range.
 

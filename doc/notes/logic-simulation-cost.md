@@ -17,4 +17,4 @@ The iterations are nearly the same, and the time goes into device evaluation. Th
 
 ## Fix
 
-None yet, so cpu_budget stays in signoff/pending. A ripple counter would drop the incrementer and save about 60 transistors (about 9% of the devices), which alone does not bring CI under 30 minutes.
+The ready counter was removed, and the logic was cut to 20 cells and 132 transistors, with two latches (doc/notes/clock-enable-phase-b.md). The steady runs now start settled and stop at the fifth CLK rise (doc/notes/settled-start.md). `make osc` on the sources of commit c58960a, on an otherwise idle machine, ran 137.4 us (4.5 periods) in 75.2 s of analysis with 1896 equations, 11049 accepted time points and 33522 iterations, 66.7 s of it loading the matrix. That is 16.7 s per period at tt, against 27.9 s with the counter and 10 s aimed at, so cpu_budget stays in signoff/pending. The gate-only logic of commit 62c48e5, without the two latches and with 82 transistors, gave 14.8 s per period in the same way.
