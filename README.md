@@ -14,7 +14,7 @@ The datasheet, doc/datasheet.md, gives the pins, the operating conditions, the e
     R    C1    C2  S2,S4 -->|        |    +------------+    +----+----+
          S5    S6      V2   +--------+                           |
                                                                  |
-     PA PB RA RB to kt_switches, T0..T2 to kt_rarray, B0..B4 to kt_carray
+     PA PB RA RB to kt_switches, T0..T2 to kt_rarray, TRIM4..TRIM0 to kt_carray
 ```
 
 In phase A the comparator compares C1 (through S1) with the resistor (through S2) while S6 holds C2 at ground. When C1 reaches the resistor voltage the comparator output rises, the logic swaps the inputs (S3, S4) and releases C2, and S5 resets C1. The period is T = 2RC·(I_R/I_C) + 2t_d, where t_d is the comparator, Schmitt trigger and driver delay. The Schmitt trigger output is the phase itself, so no flip-flop sits in the loop.
@@ -24,10 +24,10 @@ In phase A the comparator compares C1 (through S1) with the resistor (through S2
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| EN | input | high runs the oscillator; a fall during phase B takes effect at the end of that phase |
+| EN | input | high runs the oscillator. A fall stops it at the end of the next phase B (of the present one, if EN falls in phase B), or at once while the bias is not running |
 | TRIM6 to TRIM0 | input | static trim code, 0 fastest, 53 nominal; TRIM6 and TRIM5 select 0 to 3 coarse resistor segments, TRIM4 to TRIM0 add binary capacitor steps |
 | CLK | output | the phase, buffered, from the first whole phase after enable |
-| RDY | output | rises at the CLK rise that ends the 16th whole period, and is low while the oscillator is stopped or its bias has not started |
+| RDY | output | the clock enable, buffered. It rises with the first whole phase once the bias runs, changes only while CLK is low, falls with the stop, and falls at once if the bias fails. Count CLK periods in your clock controller if you need a settled period (within 1% from the third period) |
 
 ## Results
 
@@ -86,22 +86,29 @@ The core (comparator, Schmitt trigger and mirror bank) covers 2085.6 um2. The fi
 
 ## Control logic
 
-rtl/kt_ctrl.sv is synthesised by Yosys into sg13g2_stdcell cells, and every whole-oscillator bench simulates those cells at transistor level. RUN and the clock enable are kit latches with reset, and the ready counter is five kit flip-flops and one for RDY, clocked by a buffer of their own after the gated phase, so no flip-flop is clocked by the Schmitt trigger's slow edge. These cells are placed by hand in the RTL, and doc/notes/logic-latches.md gives the reasons.
+rtl/kt_ctrl.sv places 20 cells of sg13g2_stdcell by hand, and Yosys synthesises only the decoding of TRIM6 and TRIM5. `make rtl` writes build/rtl/kt_ctrl.sp, which every whole-oscillator bench simulates at transistor level, and build/rtl/kt_ctrl.v, which the flow places. The logic holds 132 transistors, counted by scripts/netlist_spice.py from the synthesis statistics and the kit's cell netlists, and the build fails above 140. No cell is clocked by CMP itself, and CMP drives one inverter, so every other gate sees a restored edge.
 
-| signal | cell | behaviour |
+| signal | cells | behaviour |
 |---|---|---|
-| RUN | sg13g2_dlhrq_1 | set while EN is high, cleared in phase A once EN is low, so a fall of EN in phase B waits for the end of that phase |
-| clock enable | sg13g2_dllrq_1 | opens in phase A once RUN and BGOOD are high, so the first CLK pulse is a whole phase B |
-| count, RDY | sg13g2_dfrbpq_1 | count CLK rises up to 16, then raise RDY at the rise that ends the 16th period; held in reset while RUN or BGOOD is low |
+| phase | u_phase (sg13g2_inv_2) | ~CMP, high in phase B |
+| hold | u_hold (sg13g2_dlhrq_1) | takes EN while RA holds C1 (phase B and any wait before the release), cleared while BGOOD is low |
+| RUN | u_keep, u_run (sg13g2_or2_1) | EN or hold or phase, so it falls at the first end of phase B at which EN is low |
+| go | u_go (sg13g2_and2_1) | (EN or hold) and BGOOD |
+| PA, PB | u_pa (sg13g2_nor2_1), u_pb (sg13g2_nor2b_1), two sg13g2_dlygate4sd3_1 in each chain | break-before-make drivers of S1 to S4 |
+| RA, RB | u_ra, u_rb (sg13g2_nand2_1) | reset switches S5 and S6. C1 is held until go, and C2 while BGOOD is low. Each capacitor is released after its switch to the comparator is closed |
+| ready, RDY | u_ready (sg13g2_dllrq_1), u_rdy (sg13g2_buf_1) | takes go while CLK is low, cleared while BGOOD is low |
+| CLK | u_clk_gate (sg13g2_o21ai_1), u_clk (sg13g2_inv_2) | the phase, gated by (EN or hold) or ready |
 
-Three command benches check the logic.
+C1 is held at ground until EN and BGOOD are high, so the first phase A starts whole once the bias runs, and RDY rises with that release. A fall of EN is taken only while C1 is held, so the core always stops at the end of a phase B, where its stopped state (CMP high) agrees with the phase. An EN fall in phase A would otherwise race a swap that the comparator has already begun. A BGOOD dip holds C2 as well as C1, so a phase B restarts whole when the bias returns, and with EN high CLK is never cut. A BGOOD dip inside the phase B in which EN falls does cut that pulse, because the logic cannot tell it from a power-up (LC17 in doc/design_review.rst). The gate on CLK keeps it low while the Schmitt trigger's output lags a supply ramp with EN low. doc/notes/clock-enable-phase-b.md explains why the enable acts on the release of C1 instead of the CLK buffer, and doc/design_review.rst lists the cases that shaped this logic.
 
-- `logic` runs two Icarus testbenches. tb/kt_ctrl_tb.sv drives the real-number model of the core (model/) with rtl/kt_ctrl.sv itself and the kit's cell models, and counts failed assertions in logic.failures. It checks that CLK starts with a whole phase, that RDY rises at the rise that ends the 16th period and never before, that a fall of EN in phase A and in phase B leaves no CLK pulse shorter than a phase, that a supply ramp with EN high holds RDY low until BGOOD, and that every one of the 128 trim codes reaches its pins. tb/kt_ctrl_reset_tb.sv runs the logic from power-up with EN low and with EN high, and logic.reset_unknowns counts every output that is X or Z after reset.
-- `flow` (flow/run_flow.py) runs the PDK's stock OpenROAD flow on kt_ctrl with CORNERS = slow fast and a 5% derate, then the PDK's KLayout DRC deck on the routed block, and prints the violations and the setup and hold slack at each corner. flow/kt_ctrl.sdc gives CMP as a clock with its real 20 ns edge, EN as an asynchronous clock of its own, and BGOOD and the trim pins as inputs that settle within 100 ns, and doc/notes/flow-constraints.md explains each exception. Two exceptions are not counted in flow.violations and are printed instead. The two gates that receive CMP see its 20 ns edge against the Liberty limit of 2.5 ns (cmp_slew_pins), because no cell of the library is characterised for so slow an edge. Their behaviour with that edge is simulated at transistor level in every whole-oscillator bench. The whole-chip density rules of the DRC deck are switched off, because a block of 120 um cannot meet them alone.
-  The flow synthesises kt_ctrl itself and adds port buffers, hold buffers and one upsized phase gate, so its routed netlist differs from the one that the transistor benches simulate, and the routed netlist is not simulated.
+Four command benches check the logic.
+
+- `logic` runs two Icarus testbenches on rtl/kt_ctrl.sv with the kit's cell models. tb/kt_ctrl_tb.sv drives the real-number model of the core (model/), whose BGOOD falls after a delay of its own, and adds copies of kt_ctrl with CMP driven directly for what the model cannot produce. It counts failed checks in logic.failures: no CLK pulse shorter than 0.9 of a phase in any case, RDY rising only with the release of C1 or at the start of phase A and falling only while CLK is low or at once with BGOOD, RUN falling only at the end of phase B or while BGOOD is low, EN falls in phase A, in phase B and in the same time step as a CMP edge, a supply ramp with EN tied high, BGOOD dips in phase A and phase B, a start-up phase B before BGOOD, and all 128 trim codes at their pins. tb/kt_ctrl_reset_tb.sv powers up four copies (EN low and high, CMP low and high) with BGOOD low, then raises BGOOD, and logic.reset_unknowns counts every output and latch that is X or Z.
+- `deadtime` (scripts/deadtime_bench.py) drives kt_ctrl and kt_switches on transistors, with CMP from the drawn Schmitt trigger fed at the comparator's own edge rate through 1 MOhm, and prints the four dead times (PA fall to PB rise, PB fall to PA rise, PB rise to RB fall, PA rise to RA fall) at the switch threshold of each corner. The threshold is the gate voltage at which one switch device passes 100 nA·W/L with its source at ground. deadtime.min_ns is a row of the project above zero, and the design aims at 0.5 ns.
+- `flow` (flow/run_flow.py) runs the PDK's stock OpenROAD flow on build/rtl/kt_ctrl.v with CORNERS = slow fast and a 5% derate, then the PDK's KLayout DRC deck on the routed block, and prints the violations and the setup, hold and pulse-width slack at each corner. The flow adds no port, hold or repair buffer, every cell and net is marked do not touch, and the clock-tree step skips the kept nets, so the routed design holds the simulated netlist plus fill cells. The bench compares the two cell by cell at each corner and fails on any difference. flow/kt_ctrl.sdc makes CMP a propagated clock with its real slow edge (20 ns at the slow Liberty corner, 31 ns at the fast one), EN an asynchronous input that may be low for 3 us, and BGOOD and the trim pins slow inputs, and doc/notes/flow-constraints.md explains each exception. u_phase sees the CMP edge against the Liberty limit of 2.5 ns (cmp_slew_pins, printed and not counted), because no cell of the library is characterised for so slow an edge, and its behaviour with that edge is simulated at transistor level in every whole-oscillator bench. The whole-chip density rules of the DRC deck are switched off, because a block of 120 um cannot meet them alone.
 - `entoggle` runs the whole oscillator on transistors, lets EN fall 10 ns into phase B and rise 20 us later, and counts CLK pulses shorter than 0.9 of a phase.
 
-The planted fault tests/faults/kt_ctrl_ready_count.patch raises RDY one period early, and the logic bench catches it.
+The planted fault tests/faults/kt_ctrl_release_from_en.patch releases C1 on EN alone, before BGOOD, and the logic bench catches it.
 
 ## Model and wake-up error
 
