@@ -49,7 +49,7 @@ EDGE_STOP_US = 60
 
 # Largest steps, tried in order when a run stalls, with the charge tolerance
 # of the oscillator runs (see the note on the phase-swap timestep).
-STEPS = ("10n", "5n")
+STEPS = ("20n", "10n")
 OPTIONS = ".option chgtol=1e-16"
 
 # Wire loads between blocks, as in the top level, and the fixture's CLK and RDY loads.

@@ -202,21 +202,63 @@ def enable_toggle(record, phase, fraction=0.9, clock="clk", enable="en"):
 
 
 def running_window(record, clock="clk", before=None):
-    """Start and end of the last whole clock period that ends before a time (default: the record's end)."""
-    rises, _ = clock_edges(column(record, "time"), column(record, clock))
+    """Start and end of the last whole clock period that ends before a time (default: the record's end).
+
+    A record that holds one CLK rise and ends on the fall after it gives its first period, from the
+    release of C1 at its start to that fall."""
+    time = column(record, "time")
+    rises, falls = clock_edges(time, column(record, clock))
     if before is not None:
         rises = rises[rises < before]
+        falls = falls[falls < before]
+    if len(rises) >= 2:
+        return float(rises[-2]), float(rises[-1])
+    if len(rises) == 1 and np.any(falls > rises[0]):
+        return float(time[0]), float(falls[falls > rises[0]][0])
+    raise MeasureError(f"{len(rises)} clock rises before {before if before is not None else 'the end'}, "
+                       "a whole period needs 2, or 1 and the fall after it")
+
+
+def release_period(record, clock="clk", supply="vdd"):
+    """Frequency, duty, phase-A time and current of the first whole period of a settled run.
+
+    C1 is released at the record's start, so phase A runs from there to the first CLK rise, and
+    phase B from that rise to the fall after it."""
+    time = column(record, "time")
+    rises, falls = clock_edges(time, column(record, clock))
+    if len(rises) < 1:
+        raise MeasureError("CLK never rose")
+    if np.any(falls < rises[0]):
+        raise MeasureError(f"CLK fell at {falls[0]:.6g} s, before its first rise")
+    after = falls[falls > rises[0]]
+    if len(after) < 1:
+        raise MeasureError("CLK did not fall after its first rise")
+    start, rise, fall = float(time[0]), float(rises[0]), float(after[0])
+    period = fall - start
+    figures = {
+        "freq_khz": 1e-3 / period,
+        "period_us": period * 1e6,
+        "duty_pct": 100.0 * (fall - rise) / period,
+        "phase_us": (rise - start) * 1e6,
+    }
+    if supply:
+        figures["idd_na"] = mean_current(record, start, fall, supply)
+    return figures
+
+
+def last_period(record, clock="clk"):
+    """The last whole period of a record, from its last two CLK rises."""
+    rises, _ = clock_edges(column(record, "time"), column(record, clock))
     if len(rises) < 2:
-        raise MeasureError(f"{len(rises)} clock rises before {before if before is not None else 'the end'}, "
-                           "a whole period needs 2")
-    return float(rises[-2]), float(rises[-1])
+        raise MeasureError(f"{len(rises)} clock rises, a whole period needs 2")
+    return float(rises[-1] - rises[-2])
 
 
 def start_state(record, supply, window, levels, grounded, running, ground_tolerance, running_tolerance):
     """Offsets of a settled run's first point from the running mean of its bias nodes; fails on any node out of place."""
     time = column(record, "time")
     start, stop = window
-    if not time[0] < start < stop <= time[-1]:
+    if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"running window {start:.6g} s to {stop:.6g} s is outside the record")
     faults = []
     for name, high in levels.items():

@@ -162,8 +162,12 @@ def nodesets(path):
 
 
 def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None, enable_low=None, start=SETTLED,
-                    guesses=()):
-    """One oscillator transient at a trim code, stopped at a count of CLK rising edges."""
+                    guesses=(), end_on_fall=False, toggle=None, early=None):
+    """One oscillator transient at a trim code, stopped at a count of CLK rising edges.
+
+    end_on_fall runs on to the CLK fall after the last rise. toggle = (rise, delay, low) lets EN fall
+    that long after that CLK rise and rise again after the low time. early = (rise, lowest, highest)
+    stops the run at that rise when the frequency of the period it ends lies outside the range (Hz)."""
     supply = env["vdd"] if vdd is None else vdd
     # Stop past the edge's middle, so the last edge is whole for the measurement.
     high, low = 0.8 * supply, 0.2 * supply
@@ -185,6 +189,7 @@ def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None
         "let now = time[length(time) - 1]",
         f'echo "$&now $&rises" > {tag}.progress',
         f"while rises < {rises:d}",
+        "  let previous = now",
         "  let now = time[length(time) - 1]",
         f"  if now > {stop_us * 0.999e-6:g}",
         "    break",
@@ -198,7 +203,14 @@ def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None
         "  let rises = rises + 1",
         "  let now = time[length(time) - 1]",
         f'  echo "$&now $&rises" > {tag}.progress',
+    ]
+    lines += toggle_lines(toggle, supply) + early_lines(early)
+    lines += [
         "end",
+    ]
+    if end_on_fall:
+        lines += ["delete all", f"stop when v(clk) < {low:g}", "resume"]
+    lines += [
         "delete all",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -210,6 +222,47 @@ def oscillator_deck(env, code, tag, stop_us, rises, setting, temp=None, vdd=None
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def toggle_lines(toggle, supply):
+    """Control lines that move the EN edges of the fixture to a CLK rise that the run has reached."""
+    if toggle is None:
+        return []
+    rise, delay, low = toggle
+    if rise < 2 or delay <= 0 or low <= 0:
+        raise SimulationError(f"EN toggle {toggle!r} needs a rise of 2 or later and positive times")
+    # ngspice takes the new EN waveform at once, but places no time point on
+    # its edges, so each edge is as long as the time step there.
+    return [
+        f"  if rises eq {rise:d}",
+        f"    let enable_fall = now + {delay:.6g}",
+        "    let enable_low = enable_fall + 2n",
+        f"    let enable_rise = enable_fall + {low:.6g}",
+        "    let enable_high = enable_rise + 2n",
+        f"    alter @ven[pwl] = [ 0 {supply:g} $&enable_fall {supply:g} $&enable_low 0 $&enable_rise 0 "
+        f"$&enable_high {supply:g} ]",
+        "  end",
+    ]
+
+
+def early_lines(early):
+    """Control lines that stop a run at a CLK rise when the period it ends is out of a frequency range."""
+    if early is None:
+        return []
+    rise, lowest, highest = early
+    if rise < 2 or not 0 < lowest < highest:
+        raise SimulationError(f"early stop {early!r} needs a rise of 2 or later and an ordered range")
+    return [
+        f"  if rises eq {rise:d}",
+        "    let estimate = 1 / (now - previous)",
+        f"    if estimate < {lowest:.9g}",
+        "      break",
+        "    end",
+        f"    if estimate > {highest:.9g}",
+        "      break",
+        "    end",
+        "  end",
+    ]
 
 
 def run_deck(folder, name, text):
@@ -257,7 +310,8 @@ def step_ns(setting):
     return float(match.group(1))
 
 
-def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTINGS, enable_low=None, start=SETTLED):
+def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTINGS, enable_low=None, start=SETTLED,
+           end_on_fall=False, toggle=None, early=None):
     """Run the oscillator, repeating a stalled run with the next setting; any other failure stops at once."""
     guesses = ()
     if start == SETTLED:
@@ -265,7 +319,8 @@ def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTING
     for number, setting in enumerate(settings, start=1):
         name = f"{tag}_try{number}"
         try:
-            deck = oscillator_deck(env, code, name, stop_us, rises, setting, temp, vdd, enable_low, start, guesses)
+            deck = oscillator_deck(env, code, name, stop_us, rises, setting, temp, vdd, enable_low, start, guesses,
+                                   end_on_fall, toggle, early)
             output = run_deck(env["dir"], name, deck)
         except StallError as error:
             print(f"kt_sim: {error} with {describe(setting)}", flush=True)
@@ -273,7 +328,8 @@ def record(env, code, tag, stop_us, rises, temp=None, vdd=None, settings=SETTING
         print(f"kt_sim: {tag} ran with {describe(setting)}", flush=True)
         data = kt_measure.read_record(os.path.join(env["dir"], f"{name}.dat"))
         if start == SETTLED:
-            check_start(data, env["vdd"] if vdd is None else vdd, tag, None if enable_low is None else enable_low[0])
+            fall = enable_low[0] if enable_low is not None else enable_fall(data) if toggle is not None else None
+            check_start(data, env["vdd"] if vdd is None else vdd, tag, fall)
         return data, used_temperature(output), step_ns(setting)
     raise SimulationError(f"{tag} stalled with every solver setting")
 
@@ -290,6 +346,15 @@ def settled_nodesets(env, code, tag, setting, temp=None, vdd=None, shunts=OPERAT
         print(f"kt_sim: {tag} operating point found with a shunt of {shunt} Ohm", flush=True)
         return nodesets(os.path.join(env["dir"], f"{name}.nodes"))
     raise SimulationError(f"{tag}: the operating point failed with every shunt")
+
+
+def enable_fall(data):
+    """Time of the first fall of EN in a record."""
+    wave = kt_measure.column(data, "en")
+    falls = kt_measure.crossings(kt_measure.column(data, "time"), wave, 0.5 * (wave.min() + wave.max()), False)
+    if len(falls) < 1:
+        raise kt_measure.MeasureError("EN never fell")
+    return float(falls[0])
 
 
 def check_start(data, supply, tag, enable_fall=None):

@@ -606,7 +606,8 @@ def logic_deck(env, code, temp):
         wire_loads(top_level(), ["cmp", "run", "pa", "pb", "ra", "rb"]),
         ".control",
         "save v(cmp) v(pa) v(pb) v(ra) v(rb) v(temp_probe)",
-        f"tran 2n {LOGIC_STOP_US * 1e-6:.6g}",
+        # cap the step at 20 ns away from the CMP edges, whose breakpoints and the logic's own edges set finer steps
+        f"tran 2n {LOGIC_STOP_US * 1e-6:.6g} 0 20n",
     ]
     lines += record_tail("logic.dat", "v(cmp) v(pa) v(pb) v(ra) v(rb)")
     return "\n".join(lines) + "\n"

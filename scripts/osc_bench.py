@@ -11,12 +11,11 @@ NOMINAL_CODE = 53
 STEADY_US = 400
 SUPPLY_LOW = 1.08
 SUPPLY_HIGH = 1.32
-MISMATCH_SKIP = 0
 
-# The start-up record stops at the seventh CLK rise, which leaves 3 whole
-# periods after a settling point as late as the fourth rise.
+# The start-up record stops at the sixth CLK rise, which leaves 3 whole
+# periods after a settling point as late as the third rise.
 STARTUP_US = 600
-STARTUP_RISES = 7
+STARTUP_RISES = 6
 
 # EN falls 10 ns after CLK rise 2, inside that phase B, and stays low for
 # longer than a phase, so the core stops before EN returns.
@@ -54,10 +53,12 @@ def steady(env):
 
 
 def mismatch(env):
-    # The first whole period carries the start transient of every sample alike,
+    # The first whole period, from the release of C1 at the settled start to
+    # the first CLK fall, carries the start transient of every sample alike,
     # so the spread over the samples is that of the settled period.
-    figures = kt_sim.oscillate(env, trim_code(), "osc", STEADY_US, skip=MISMATCH_SKIP)
-    del figures["temp_c"]
+    data, _, step = kt_sim.record(env, trim_code(), "osc", STEADY_US, 1, end_on_fall=True)
+    figures = kt_measure.release_period(data)
+    figures["step_ns"] = step
     return figures
 
 
@@ -77,21 +78,14 @@ def startup(env):
 
 
 def entoggle(env):
-    code = trim_code()
-
-    # find the CLK rise, and take the steady phase from the period before it
-    found, _, step = kt_sim.record(env, code, "entoggle_find", TOGGLE_US, TOGGLE_RISE)
-    rises, _ = kt_measure.clock_edges(kt_measure.column(found, "time"), kt_measure.column(found, "clk"))
-    if len(rises) < TOGGLE_RISE:
-        raise kt_measure.MeasureError(f"{len(rises)} CLK rises before the toggle, {TOGGLE_RISE} are needed")
-    phase = kt_measure.steady_phase(found)
-    fall = rises[TOGGLE_RISE - 1] + TOGGLE_DELAY
-
-    # repeat the run with the same solver setting, so it reaches that rise alike
-    settings = [setting for setting in kt_sim.SETTINGS if kt_sim.step_ns(setting) <= step]
-    data, _, step = kt_sim.record(env, code, "entoggle", TOGGLE_US, TOGGLE_RISE + TOGGLE_AFTER,
-                                  settings=settings, enable_low=(fall, fall + TOGGLE_LOW))
-    figures = kt_measure.enable_toggle(data, phase, SHORT_FRACTION)
+    # Move EN in the run itself once it reaches the CLK rise, so one settled
+    # run gives both the steady phase before the toggle and the restart.
+    data, _, step = kt_sim.record(env, trim_code(), "entoggle", TOGGLE_US, TOGGLE_RISE + TOGGLE_AFTER,
+                                  toggle=(TOGGLE_RISE, TOGGLE_DELAY, TOGGLE_LOW))
+    fall = kt_sim.enable_fall(data)
+    time = kt_measure.column(data, "time")
+    before = {name: wave[time < fall] for name, wave in data.items()}
+    figures = kt_measure.enable_toggle(data, kt_measure.steady_phase(before), SHORT_FRACTION)
     figures["step_ns"] = step
     return figures
 

@@ -11,6 +11,12 @@ TARGET_KHZ = 32.768
 NOMINAL_CODE = 53
 MAX_RUNS = 4
 
+# A search run whose second period lies further than this from the target
+# stops there, because that code cannot be the one kept. The second period
+# reads about 0.04% long from the settled start, far inside this margin.
+EARLY_PCT = 0.4
+EARLY_RISE = 3
+
 # A code this close to the target ends the search, so a corner whose first or
 # predicted code lands there needs no neighbour run. The best code is within
 # half a step (0.3%) of the target, so 0.2% keeps the search on a good code.
@@ -78,14 +84,32 @@ def main():
         runs = []
         steps = []
 
-        def measure(code):
-            figures = kt_sim.oscillate(env, code, f"code{code}", STOP_US)
+        settled = {}
+
+        def measure(code, early=True):
+            tag = f"code{code}" if early else f"code{code}_settled"
+            band = (TARGET_KHZ * 1e3 * (1 - EARLY_PCT / 100), TARGET_KHZ * 1e3 * (1 + EARLY_PCT / 100))
+            data, used, step = kt_sim.record(env, code, tag, STOP_US, kt_sim.SETTLED_SKIP + 2,
+                                             early=(EARLY_RISE, *band) if early else None)
             runs.append(code)
-            steps.append(figures["step_ns"])
-            print(f"trim_search: code {code} at {figures['temp_c']:g} C gives {figures['freq_khz']:.4f} kHz", flush=True)
-            return figures["freq_khz"]
+            steps.append(step)
+            rises, _ = kt_measure.clock_edges(kt_measure.column(data, "time"), kt_measure.column(data, "clk"))
+            settled[code] = len(rises) >= kt_sim.SETTLED_SKIP + 2
+            if settled[code]:
+                freq = kt_measure.steady(data, skip=kt_sim.SETTLED_SKIP, count=1)["freq_khz"]
+            else:
+                freq = 1e-3 / kt_measure.last_period(data)
+            state = "settled" if settled[code] else f"period {len(rises) - 1}, stopped early"
+            print(f"trim_search: code {code} at {used:g} C gives {freq:.4f} kHz ({state})", flush=True)
+            return freq
 
         code, seen = search(measure)
+
+        # keep no figure from a run that stopped early
+        if not settled[code]:
+            seen[code] = measure(code, early=False)
+            if not settled[code]:
+                raise kt_sim.SimulationError(f"code {code} did not reach its settled period")
         reference = seen[code]
         hot_cold = []
         for temp in DRIFT_TEMPS:

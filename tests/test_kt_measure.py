@@ -215,8 +215,37 @@ def test_running_window_is_the_last_whole_period_before_a_time():
     assert stop == pytest.approx(15e-6 + 3 / 32768, abs=0.1e-6)
     early = km.running_window(record, before=80e-6)
     assert early[1] == pytest.approx(15e-6 + 2 / 32768, abs=0.1e-6)
+    first = km.running_window(record, before=40e-6)
+    assert first[0] == 0.0 and first[1] == pytest.approx(15e-6 + 0.5 / 32768, abs=0.1e-6)
     with pytest.raises(km.MeasureError):
-        km.running_window(record, before=40e-6)
+        km.running_window(record, before=25e-6)
+
+
+def test_release_period_runs_from_the_start_to_the_first_fall():
+    print("release period: phase A from the record's start to the first rise, phase B to the fall after it")
+    time = np.arange(0.0, 40e-6, 10e-9)
+    clock = np.where((time >= 14e-6) & (time < 30e-6), 1.2, 0.0)
+    record = {"time": time, "v(clk)": clock, "i(vdd)": -250e-9 * np.ones_like(time)}
+    figures = km.release_period(record)
+    assert figures["period_us"] == pytest.approx(30.0, abs=0.02)
+    assert figures["phase_us"] == pytest.approx(14.0, abs=0.02)
+    assert figures["duty_pct"] == pytest.approx(100 * 16 / 30, abs=0.1)
+    assert figures["idd_na"] == pytest.approx(250.0)
+    late = {"time": time, "v(clk)": np.where(time >= 14e-6, 1.2, 0.0), "i(vdd)": record["i(vdd)"]}
+    with pytest.raises(km.MeasureError):
+        km.release_period(late)
+    early_fall = {"time": time, "v(clk)": np.where((time < 2e-6) | ((time >= 14e-6) & (time < 30e-6)), 1.2, 0.0),
+                  "i(vdd)": record["i(vdd)"]}
+    with pytest.raises(km.MeasureError):
+        km.release_period(early_fall)
+
+
+def test_last_period_takes_the_last_two_rises():
+    print("last period: from the last two CLK rises, whichever period came before")
+    record = settled_record()
+    assert km.last_period(record) == pytest.approx(1 / 32768, rel=3e-3)
+    with pytest.raises(km.MeasureError):
+        km.last_period({"time": record["time"][:400], "v(clk)": record["v(clk)"][:400]})
 
 
 def test_start_state_passes_a_settled_start_and_reports_offsets():

@@ -351,3 +351,21 @@ def test_operating_point_tries_the_next_shunt(tmp_path, monkeypatch):
     with pytest.raises(kt_sim.SimulationError):
         kt_sim.settled_nodesets(env, 53, "osc", kt_sim.SETTINGS[0], shunts=("1e12",))
     assert tried == ["osc_op1e12"]
+
+
+def test_deck_options_for_the_last_fall_a_toggle_and_an_early_stop():
+    print("deck: end on the fall, move EN after a rise, stop early out of range; bad options fail")
+    plain = kt_sim.oscillator_deck(ENV, 53, "osc_try1", 400, 5, kt_sim.SETTINGS[0])
+    assert "alter @ven" not in plain and "estimate" not in plain
+    ends = kt_sim.oscillator_deck(ENV, 53, "mc_try1", 400, 1, kt_sim.SETTINGS[0], end_on_fall=True).splitlines()
+    assert ends.index("stop when v(clk) < 0.24") > ends.index("end")
+    toggled = kt_sim.oscillator_deck(ENV, 53, "t", 500, 4, kt_sim.SETTINGS[0], toggle=(2, 10e-9, 20e-6))
+    assert "  if rises eq 2" in toggled and "let enable_fall = now + 1e-08" in toggled
+    assert "let enable_rise = enable_fall + 2e-05" in toggled and "alter @ven[pwl] = [ 0 1.2 $&enable_fall" in toggled
+    early = kt_sim.oscillator_deck(ENV, 53, "c", 400, 5, kt_sim.SETTINGS[0], early=(3, 32000.0, 33500.0))
+    lines = [line.strip() for line in early.splitlines()]
+    assert "if estimate < 32000" in lines and "if estimate > 33500" in lines
+    assert lines.index("let previous = now") < lines.index("let estimate = 1 / (now - previous)")
+    for bad in ({"toggle": (1, 10e-9, 20e-6)}, {"toggle": (2, 0.0, 20e-6)}, {"early": (3, 33500.0, 32000.0)}):
+        with pytest.raises(kt_sim.SimulationError):
+            kt_sim.oscillator_deck(ENV, 53, "x", 400, 5, kt_sim.SETTINGS[0], **bad)
