@@ -79,3 +79,5 @@ Three attempts were made to reach 10 s per period, all at tt and code 53 from th
 | 3. step-control probe | a B source that senses V1 − V2 and drives only a capacitor of its own, shaped to shorten the step within about 15 mV of each decision, with a 100 or 200 ns cap | a 5 mV tanh probe hardly shortened the step, and both caps stopped (30.3 and 121.9 us); a 2.7 MHz sine gated by a 15 mV window ran 4.5 periods at 16.3 s per period with a 100 ns cap, but 36% of the steps were rejected and the first period was 506 ppm longer than with the 10 ns step (55 ppm by the fourth); with a 200 ns cap it stopped at 122 us |
 
 Every stop named xdut.xbias.ng and came at a swap. The settings that ran were measured with two or three other simulations beside them, as was the 20 ns reference (18.2 s per period). None came near 10 s per period without stopping, so the setting stays at gear, chgtol 1e-16, trtol 7 and a 20 ns step, repeated once at 10 ns after a stall, and cpu_budget stays open. That setting ran the case set with the settled start: tt, ss_cold and ff_hot at codes 0, 53 and 127 without a stall, and the 30 mismatch samples at tt with one stall each time (sample 24 over 4.5 periods, sample 27 over 1.5 periods), repeated at 10 ns.
+
+A fourth attempt kept the 20 ns step only near the swaps. A copy of the osc deck of the clean-clone CI run of commit 2605cb1 at tt got a 100 ns largest step and a bench-side PWL source, on a 1 GOhm load of its own, with a corner every 20 ns from 1 us before to 0.3 us after each CLK edge of that run. It ran 4.5 periods without a stop in 68.7 s of analysis, against 98.9 s for the same deck with the 20 ns cap run beside it (7891 against 12912 accepted points), and every period agreed within 4 ppm. The windows must come from swap times that the run itself has seen, and that is where it failed. A PWL or PULSE source changed by `alter` while the run is paused takes its new values but places no time points on its new corners. An XSPICE d_osc with a dac_bridge, whose rate a source changed by `alter`, does place them, but ngspice restarts with a step of about 1 ns after every breakpoint, so a window costs about 250 points per us, five times the 20 ns cap. Predicting a window to within a few hundred ns also needs the same phase of the previous period, and the first two phases and every phase after an EN toggle have none. The setting therefore stays as above.
