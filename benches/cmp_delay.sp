@@ -16,6 +16,9 @@ xrefrise levelsource refrise reference
 xcmprise vdd 0 ramprise refrise vbprise en outrise kt_cmp
 xschrise vdd 0 outrise yrise kt_schmitt
 xlogicrise logicrise yrise vdd 0 sg13g2_inv_2
+* the top level's estimated wire loads on CMPOUT and CMP
+cwoutrise outrise 0 1f
+cwyrise yrise 0 2f
 
 * INN ramps against the level, OUT falls
 vresetfall resetfallsource 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
@@ -24,6 +27,8 @@ xreffall levelsource reffall reference
 xcmpfall vdd 0 reffall rampfall vbpfall en outfall kt_cmp
 xschfall vdd 0 outfall yfall kt_schmitt
 xlogicfall logicfall yfall vdd 0 sg13g2_inv_2
+cwoutfall outfall 0 1f
+cwyfall yfall 0 2f
 
 .control
 save v(half) v(ramprise) v(refrise) v(outrise) v(rampfall) v(reffall) v(outfall)

@@ -97,11 +97,16 @@ xcfall4 rampfall 0 cap_cmim w=20.04u l=20.04u
 xcmprise vdd 0 ramprise ref vbp run outrise kt_cmp
 xschrise vdd 0 outrise yrise kt_schmitt
 xloadrise loadrise yrise vdd 0 sg13g2_inv_2
+* the top level's estimated wire loads on CMPOUT and CMP
+cwoutrise outrise 0 1f
+cwyrise yrise 0 2f
 
 * INN ramps against the level, OUT falls and Y rises
 xcmpfall vdd 0 ref rampfall vbp run outfall kt_cmp
 xschfall vdd 0 outfall yfall kt_schmitt
 xloadfall loadfall yfall vdd 0 sg13g2_inv_2
+cwoutfall outfall 0 1f
+cwyfall yfall 0 2f
 
 .control
 let worst = 0
@@ -111,7 +116,9 @@ foreach millivolts 190 250 320 400
   alterparam level = $&now
   reset
   let stop = 4u + now / 7e3 + 1.5u
-  tran 20n $&stop 0 50n
+  * steps of at most 20 ns, a fifth of the fastest output edge; with 50 ns steps
+  * the run at fs and 27 C stopped on a too-small timestep at one falling decision
+  tran 20n $&stop 0 20n
 
   * time the rising case
   let crossrise = -1
