@@ -118,7 +118,7 @@ The change of the plan that removes the ready counter, starts steady runs settle
 Logic cut, settled starts and CI budget
 ---------------------------------------
 
-The review of main at commit b155a3d, the review of the new logic below, the logic testbench and the transistor benches found these faults. Each is fixed as stated unless the fix column says otherwise.
+The review of main at commit b155a3d, the review of the new logic below, the logic testbench, the transistor benches and runs on transistors outside them found these faults. Each is fixed as stated unless the fix column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +214,11 @@ The review of main at commit b155a3d, the review of the new logic below, the log
      - minor
      - None. The power-up case was chosen, because it happens at every power-up, while this case needs a supply dip inside the phase B in which EN falls.
      - none (not tested)
+   * - LC18
+     - With EN high, CLK carried pulses shorter than a phase before RDY rose, while the bias started (tt) and while the supply ramped (ss_cold). The documents claimed a clean CLK.
+     - minor
+     - Documents: use CLK only while RDY is high.
+     - none (documents)
 
 The new logic was reviewed once by one reviewer, a separate assistant session run on this machine (no person), which saw only this document, the specification and rtl/kt_ctrl.sv of the gate-only logic, and worked cases through it in Icarus and in ngspice on the kit's cell netlists. It reported LC11 to LC14. LC15 was found by the logic testbench and LC16 by the entoggle bench after the fixes. The reviewer found sound: no X at any of the four power-up states, the break-before-make order of 0.61 to 1.45 ns and the release order of 0.58 to 1.24 ns at five corners with 7 and 30 ns CMP edges (its own loads), RUN holding to the end of phase B, a BGOOD dip in phase A restarting phase A whole, RDY rising with the release of C1, the trim decoding, and the transistor count. It noted that the crowbar current of u_phase on the slow CMP edges draws up to 64 nA at ff and 70 °C with 30 ns edges, which counts in the running current. A fall of EN right at the release of C1, where u_hold closes, can leave it metastable for a short time, but a glitch of RUN there falls at the start of phase A, where the stopped core agrees with the phase.
 

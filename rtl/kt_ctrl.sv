@@ -68,6 +68,8 @@ module kt_ctrl (
   // for a few hundred ns with EN low. keep and ready are both low then, and
   // CLK stays low. A running phase B keeps keep or ready high to its end,
   // through a fall of EN (ready) and a BGOOD dip with EN high (keep).
+  // With EN high the gate passes the phase before the bias runs and while
+  // the supply ramps, so CLK is a clean clock only while RDY is high.
   (* keep *) sg13g2_o21ai_1 u_clk_gate (.A1(keep), .A2(ready), .B1(phase), .Y(clock_n));
   (* keep *) sg13g2_inv_2 u_clk (.A(clock_n), .Y(CLK));
   (* keep *) sg13g2_buf_1 u_rdy (.A(ready), .X(RDY));

@@ -26,7 +26,7 @@ In phase A the comparator compares C1 (through S1) with the resistor (through S2
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | EN | input | high runs the oscillator. A fall stops it at the end of the next phase B (of the present one, if EN falls in phase B), or at once while the bias is not running |
 | TRIM6 to TRIM0 | input | static trim code, 0 fastest, 53 nominal; TRIM6 and TRIM5 select 0 to 3 coarse resistor segments, TRIM4 to TRIM0 add binary capacitor steps |
-| CLK | output | the phase, buffered, from the first whole phase after enable |
+| CLK | output | the phase, buffered, high in phase B. Before RDY rises it can carry pulses shorter than a phase, so use CLK only while RDY is high |
 | RDY | output | the clock enable, buffered. It rises with the first whole phase once the bias runs, changes only while CLK is low, falls with the stop, and falls at once if the bias fails. Count CLK periods in your clock controller if you need a settled period (within 1% from the third period) |
 
 ## Results
@@ -66,7 +66,7 @@ The trim search predicts the code from the R and C laws and the latest run, and 
 
 Each of the four configurations ended in SIGNOFF PASS in that run, and all four planted faults were caught (tests/faults/: trim_step, LVS of the comparator, logic_bench and model_period). signoff/pending holds only cpu_budget, the simulation cost below, which gates no row.
 
-The crossings of the ranges (skewed NMOS and PMOS at 0, 27 and 70 °C, ss at 0 °C and 1.32 V, ff at 70 °C and 1.08 V, and transistors against passives of the other corner) are in doc/crossings.md, from `make crossings` on commit 6e7e718. That was before the latches and the ready counter went into kt_ctrl, and the crossings have not been run again with the present logic. Every row met there, and the whole oscillator at codes 0 and 127 at ss_cold and ff_hot starts within 2.6 periods and spans 30.5% to 30.7% on each side of code 53. The slowest delay there is 294.6 ns, at sf and 0 °C.
+The crossings of the ranges (skewed NMOS and PMOS at 0, 27 and 70 °C, ss at 0 °C and 1.32 V, ff at 70 °C and 1.08 V, and transistors against passives of the other corner) are in doc/crossings.md, from `make crossings` on commit 6e7e718. That was before the present logic and before the delay benches carried the top level's wire loads on CMPOUT and CMP, and the whole set has not been run again since. Every row met there, and the whole oscillator at codes 0 and 127 at ss_cold and ff_hot starts within 2.6 periods and spans 30.5% to 30.7% on each side of code 53; its delay figures are without the wire loads. With them, the delay bench alone (`signoff sim crossings/koho_tick.toml delay --corner NAME`, one crossing at a time, on commit 200791b, comparator and Schmitt trigger extracted) gives 168.7 to 285.7 ns at nine of the ten crossings and 321.4 ns at sf and 0 °C. That is 21 ns over the specification's 300 ns. The row is met at the three sign-off corners, but not at this crossing, and the circuit has not been changed for it yet.
 
 ## Drawn core
 
@@ -99,7 +99,7 @@ rtl/kt_ctrl.sv places 20 cells of sg13g2_stdcell by hand, and Yosys synthesises 
 | ready, RDY | u_ready (sg13g2_dllrq_1), u_rdy (sg13g2_buf_1) | takes go while CLK is low, cleared while BGOOD is low |
 | CLK | u_clk_gate (sg13g2_o21ai_1), u_clk (sg13g2_inv_2) | the phase, gated by (EN or hold) or ready |
 
-C1 is held at ground until EN and BGOOD are high, so the first phase A starts whole once the bias runs, and RDY rises with that release. A fall of EN is taken only while C1 is held, so the core always stops at the end of a phase B, where its stopped state (CMP high) agrees with the phase. An EN fall in phase A would otherwise race a swap that the comparator has already begun. A BGOOD dip holds C2 as well as C1, so a phase B restarts whole when the bias returns, and with EN high CLK is never cut. A BGOOD dip inside the phase B in which EN falls does cut that pulse, because the logic cannot tell it from a power-up (LC17 in doc/design_review.rst). The gate on CLK keeps it low while the Schmitt trigger's output lags a supply ramp with EN low. doc/notes/clock-enable-phase-b.md explains why the enable acts on the release of C1 instead of the CLK buffer, and doc/design_review.rst lists the cases that shaped this logic.
+C1 is held at ground until EN and BGOOD are high, so the first phase A starts whole once the bias runs, and RDY rises with that release. A fall of EN is taken only while C1 is held, so the core always stops at the end of a phase B, where its stopped state (CMP high) agrees with the phase. An EN fall in phase A would otherwise race a swap that the comparator has already begun. A BGOOD dip holds C2 as well as C1, so a phase B restarts whole when the bias returns (the logic bench shows this with the model), and RDY falls at once with BGOOD. The gate on CLK keeps it low while the Schmitt trigger's output lags a supply ramp with EN low. With EN high the gate passes the phase whatever BGOOD and ready say, so before RDY rises CLK can carry pulses shorter than a phase: while the bias starts, the comparator's output toggles with both inputs at ground, and while the supply ramps, the Schmitt trigger's output lags it. The logic bench does not see these pulses, because the model's comparator holds its output while it is unbiased. Use CLK only while RDY is high. doc/notes/clock-enable-phase-b.md explains why the enable acts on the release of C1 instead of the CLK buffer, and doc/design_review.rst lists the cases that shaped this logic.
 
 Four command benches check the logic.
 
@@ -134,9 +134,13 @@ Run the full oscillator at typical and print its frequency, duty cycle and suppl
 
     make osc
 
+It prints the simulated time at each CLK rise while it runs and took 84 s on the sources of commit c58960a.
+
 Run the tests (the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/):
 
     make check
+
+`make check` lets signoff run at most five simulations at once (`JOBS`, fewer on a machine with fewer cores), because more runs beside each other raise each run's CPU time through the shared cache and memory bandwidth.
 
 `make` alone synthesises rtl/kt_ctrl.sv into sg13g2_stdcell cells and writes build/rtl/kt_ctrl.sp, the transistor-level netlist that the benches simulate. `make layout` draws the core cells. `make crossings` runs the block benches and the whole oscillator at the crossings of the specification's ranges (skewed NMOS and PMOS, slow and cold at high supply, fast and hot at low supply, transistors against passives of the other corner) and writes doc/crossings.md. It took about 10 minutes on 8 cores with the earlier logic and is not part of CI.
 

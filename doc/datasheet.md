@@ -53,14 +53,14 @@ R is mostly rppd, whose first-order temperature coefficient is +170 ppm/K, with 
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | EN | input | high runs the oscillator. A fall stops it at the end of the next phase B (of the present one, if EN falls in phase B), or at once while the bias is not yet running |
 | TRIM6 to TRIM0 | input | static trim code, 0 fastest. TRIM6 and TRIM5 select 0 to 3 coarse resistor segments, and TRIM4 to TRIM0 add binary capacitor steps to both capacitor arrays |
-| CLK | output | the phase, buffered, high in phase B, from the first whole phase after the bias runs. It stays low while EN is low |
+| CLK | output | the phase, buffered, high in phase B. Before RDY rises it can carry pulses shorter than a phase, so use CLK only while RDY is high. It stays low while EN is low |
 | RDY | output | the clock enable, buffered. It rises with the first whole phase once the bias runs, changes only while CLK is low, falls at the stop, and falls at once if the bias fails |
 
 ## Operation
 
-Set the trim code on TRIM6 to TRIM0 and raise EN. The bias starts, and once its current flows (BGOOD inside the core) C1 is released, RDY rises, and the first phase A runs whole. The first CLK pulse is a whole phase B. The period is within 1% of its final value from the third period at every corner, so if you need a settled period, count CLK periods in your clock controller after RDY rises. CLK never carries a pulse shorter than one phase, and RDY changes only while CLK is low, so you may gate CLK with it.
+Set the trim code on TRIM6 to TRIM0 and raise EN. The bias starts, and once its current flows (BGOOD inside the core) C1 is released, RDY rises, and the first phase A runs whole. Before RDY rises, CLK can carry short pulses while the bias starts and while the supply ramps with EN high. The period is within 1% of its final value from the third period at every corner, so if you need a settled period, count CLK periods in your clock controller after RDY rises. While RDY is high, CLK carries no pulse shorter than one phase, and RDY changes only while CLK is low, so gate CLK with RDY.
 
-When EN falls, the core runs to the end of the next phase B (of the present one, if EN falls in phase B) and stops there, and RUN, CLK and RDY fall with that phase's end. Stopping only at the end of phase B avoids a race with a swap that the comparator has already begun. With EN low the bias is off, both capacitors are held at ground, and CLK and RDY are low, also while the supply ramps. If the bias fails in a supply dip, RDY falls at once, both capacitors are held, and the phase in progress restarts whole when the bias returns, so CLK gets longer but is not cut. A dip inside the phase B in which EN falls is the one case that cuts a CLK pulse, because the logic cannot tell it from a power-up.
+When EN falls, the core runs to the end of the next phase B (of the present one, if EN falls in phase B) and stops there, and RUN, CLK and RDY fall with that phase's end. Stopping only at the end of phase B avoids a race with a swap that the comparator has already begun. With EN low the bias is off, both capacitors are held at ground, and CLK and RDY are low, also while the supply ramps. If the bias fails in a supply dip, RDY falls at once and both capacitors are held until the bias returns. Use CLK again once RDY has risen.
 
 To trim, measure the CLK frequency at 27 °C and 1.2 V against a reference and choose the code that puts it within ±0.5% of 32.768 kHz. Each code step changes the frequency by at most 0.6%, and the codes cover at least 30% above and below the frequency at code 53. The code is kept for the whole temperature range.
 
