@@ -31,42 +31,43 @@ In phase A the comparator compares C1 (through S1) with the resistor (through S2
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in signoff/, which `.ci/run` made in the clean-clone CI run of commit c407820 on 24 December 2026 (54 minutes on 8 cores, which a wake-up record run at lower priority shared), copied from build/signoff/NAME/spec/values.csv. In every whole-oscillator bench the comparator, the Schmitt trigger and the mirror bank are simulated from their extracted layouts (capacitance only) and the bias, switches, arrays and logic from their schematics with estimated wire loads. The trimdac bench simulates the arrays and switches alone, so its figures are schematic only. signoff labels the mixed runs "schematic" in its tables, because not every cell in them is extracted. The corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). A row with one figure is judged at tt alone, and the mismatch figures are sigma over mean of 30 fixed-seed samples at tt.
+The figures below come from `signoff run` on every configuration in signoff/, which `.ci/run` made in the clean-clone CI run of commit f43d1c0 on 24 December 2026 (13 minutes 32 seconds and 48.0 CPU-minutes on 8 cores), copied from build/signoff/NAME/spec/values.csv. The commits after it change documents and signoff/pending only. In every whole-oscillator bench the comparator, the Schmitt trigger and the mirror bank are simulated from their extracted layouts (capacitance only) and the bias, switches, arrays and logic from their schematics with estimated wire loads. The trimdac bench simulates the arrays and switches alone, so its figures are schematic only. signoff labels the mixed runs "schematic" in its tables, because not every cell in them is extracted. The corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). A row with one figure is judged at tt alone, and the mismatch figures are sigma over mean of 30 fixed-seed samples at tt.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| freq_typ | at least 31.785, at most 33.751 | kHz | 32.76 | - | - | extracted core | met |
-| freq_window | at least 22.938, at most 42.598 | kHz | 32.76 | 26.82 | 40.75 | extracted core | met |
-| idd | at most 450 | nA | 273.1 | - | - | extracted core | met |
-| trim_reach | at most 0.5 | % | 0.034 | 0.013 | 0.107 | extracted core | met |
+| freq_typ | at least 31.785, at most 33.751 | kHz | 32.77 | - | - | extracted core | met |
+| freq_window | at least 22.938, at most 42.598 | kHz | 32.77 | 26.83 | 40.75 | extracted core | met |
+| idd | at most 450 | nA | 269.3 | - | - | extracted core | met |
+| trim_reach | at most 0.5 | % | 0.009 | 0.069 | 0.115 | extracted core | met |
 | trim_step | at most 0.6 | % | 0.569 | 0.572 | 0.567 | schematic | met |
 | trim_span_up | at least 30 | % | 31.09 | 31.13 | 30.85 | schematic | met |
 | trim_span_down | at least 30 | % | 30.95 | 30.97 | 30.81 | schematic | met |
-| temp_drift | at most 1.5 | % | 0.139 | 0.214 | 0.283 | extracted core | met |
-| temp_drift_stretch | at most 0.5 | % | 0.139 | 0.214 | 0.283 | extracted core | met (stretch) |
-| supply_sens | at most 2 | %/V | 0.360 | 0.510 | 0.758 | extracted core | met |
-| delay | at most 300 | ns | 174.5 | 228.2 | 132.3 | comparator and Schmitt trigger extracted | met |
-| startup | at most 20 | periods | 2.16 | 2.32 | 1.11 | extracted core | met |
+| temp_drift | at most 1.5 | % | 0.163 | 0.227 | 0.276 | extracted core | met |
+| temp_drift_stretch | at most 0.5 | % | 0.163 | 0.227 | 0.276 | extracted core | met (stretch) |
+| supply_sens | at most 2 | %/V | 0.192 | 0.221 | 0.672 | extracted core | met |
+| delay | at most 300 | ns | 197.8 | 256.4 | 153.0 | comparator, Schmitt trigger and mirror bank extracted, with the top level's wire loads | met |
+| startup | at most 20 | periods | 1.66 | 2.31 | 1.11 | extracted core | met |
 | bias_start | at most 200 | us | 84.4 | 109.0 | 70.8 | bias schematic, mirror bank extracted | met |
 | bias_loop | at most -6 | dB | -10.11 | -10.05 | -10.04 | bias schematic, mirror bank extracted | met |
-| mismatch_freq | at most 0.01 (sigma/mean) | | 0.0041 | - | - | extracted core | met |
+| mismatch_freq | at most 0.01 (sigma/mean) | | 0.0038 | - | - | extracted core | met |
 | mismatch_phase | no limit (sigma/mean) | | 0.089 | - | - | extracted core | printed beside mismatch_freq (stretch) |
 | mirror_ratio | no limit (sigma/mean) | | 0.0022 | - | - | bias schematic, mirror bank extracted | printed (stretch) |
-| model_period | at most 0.5 | % | 0.125 | 0.080 | 0.157 | model against extracted core | met |
+| model_period | at most 0.5 | % | 0.174 | 0.128 | 0.179 | model against extracted core | met |
 | en_toggle | at most 0 | pulses | 0 | 0 | 0 | extracted core | met |
+| deadtime (a row of the project) | at least 0 | ns | 0.805 | 1.108 | 0.623 | logic, switches and bias schematic, comparator, Schmitt trigger and mirror bank extracted | met |
 | logic_bench | at most 0 | failures | 0 | - | - | RTL with the model, Icarus | met |
 | logic_reset | at most 0 | outputs | 0 | - | - | RTL, Icarus | met |
 | flow_violations | at most 0 | | 0 | - | - | routed logic | met |
-| flow_setup_slow, flow_hold_slow | at least 0 | ns | 95.48, 0.377 | - | - | routed logic, slow Liberty corner | met |
-| flow_setup_fast, flow_hold_fast | at least 0 | ns | 97.60, 0.102 | - | - | routed logic, fast Liberty corner | met |
-| jitter_period | no limit | ns rms | 41.5 | 53.9 | 29.5 | estimate from .noise, extracted core | printed (stretch) |
-| standby_current | no limit | nA | 8.76 | 0.76 | 228.4 | extracted core | printed (stretch) |
+| flow_setup_slow, flow_hold_slow | at least 0 | ns | 94.12, 1.687 | - | - | routed logic, slow Liberty corner | met |
+| flow_setup_fast, flow_hold_fast | at least 0 | ns | 96.99, 0.821 | - | - | routed logic, fast Liberty corner | met |
+| jitter_period | no limit | ns rms | 41.7 | 53.8 | 29.5 | estimate from .noise, extracted core | printed (stretch) |
+| standby_current | no limit | nA | 5.51 | 0.53 | 121.3 | extracted core | printed (stretch) |
 
-The trim search predicts the code from the R and C laws and the latest run, and measures at most four codes at each corner (two at tt, three at ff_hot and four at ss_cold in this run). It found codes 53, 13 and 98 at tt, ss_cold and ff_hot. The 0.41% frequency spread against 8.9% for a single phase shows the offset cancellation at work.
+The trim search predicts the code from the R and C laws and the latest run, and measures at most four codes at each corner (one at tt and three at ss_cold and at ff_hot in this run). It found codes 53, 13 and 98 at tt, ss_cold and ff_hot. The 0.38% frequency spread against 8.9% for a single phase shows the offset cancellation at work.
 
 Each of the four configurations ended in SIGNOFF PASS in that run, and all four planted faults were caught (tests/faults/: trim_step, LVS of the comparator, logic_bench and model_period). signoff/pending holds only cpu_budget, the simulation cost below, which gates no row.
 
-The crossings of the ranges (skewed NMOS and PMOS at 0, 27 and 70 °C, ss at 0 °C and 1.32 V, ff at 70 °C and 1.08 V, and transistors against passives of the other corner) are in doc/crossings.md, from `make crossings` on commit 6e7e718. That was before the present logic and before the delay benches carried the top level's wire loads on CMPOUT and CMP, and the whole set has not been run again since. Every row met there, and the whole oscillator at codes 0 and 127 at ss_cold and ff_hot starts within 2.6 periods and spans 30.5% to 30.7% on each side of code 53; its delay figures are without the wire loads. With them, the delay bench alone (`signoff sim crossings/koho_tick.toml delay --corner NAME`, one crossing at a time, on commit 200791b, comparator and Schmitt trigger extracted) gives 168.7 to 285.7 ns at nine of the ten crossings and 321.4 ns at sf and 0 °C. That is 21 ns over the specification's 300 ns. The row is met at the three sign-off corners, but not at this crossing, and the circuit has not been changed for it yet.
+The crossings of the ranges (skewed NMOS and PMOS at 0, 27 and 70 °C, ss at 0 °C and 1.32 V, ff at 70 °C and 1.08 V, and transistors against passives of the other corner) are in doc/crossings.md, from `make crossings` on commit 6e7e718. That was before the present logic and before the delay benches carried the top level's wire loads on CMPOUT and CMP, and the whole set has not been run again since. Every row met there, and the whole oscillator at codes 0 and 127 at ss_cold and ff_hot starts within 2.6 periods and spans 30.5% to 30.7% on each side of code 53; its delay figures are without the wire loads. With them, the delay bench alone (`signoff sim crossings/koho_tick.toml delay --corner NAME`, one crossing at a time, on commit 200791b, comparator, Schmitt trigger and mirror bank extracted) gives 168.7 to 285.7 ns at nine of the ten crossings and 321.4 ns at sf and 0 °C. That is 21 ns over the specification's 300 ns. The row is met at the three sign-off corners, but not at this crossing, and the circuit has not been changed for it yet.
 
 ## Drawn core
 
@@ -74,11 +75,11 @@ The comparator, the Schmitt trigger and the mirror bank are drawn by short KLayo
 
 | cell | area | wiring | row on the block alone | tt | ss_cold | ff_hot | DRC, LVS |
 |---|---|---|---|---|---|---|---|
-| kt_cmp | 593.6 um2 | 57.1 fF | delay.worst_ns at most 300 ns | 198.9 | 218.6 | 215.7 | clean, match |
-| kt_schmitt | 59.1 um2 | 5.6 fF | delay.worst_ns at most 300 ns | 10.5 | 16.0 | 14.9 | clean, match |
+| kt_cmp | 593.6 um2 | 57.1 fF | delay.worst_ns at most 300 ns | 219.6 | 240.9 | 238.1 | clean, match |
+| kt_schmitt | 59.1 um2 | 5.6 fF | delay.worst_ns at most 300 ns | 11.7 | 20.1 | 16.7 | clean, match |
 | kt_mirrors | 1432.9 um2 | 122.7 fF | mirror.ratio sigma/mean at most 0.01, 30 samples | 0.0032 | - | - | clean, match |
 
-The core (comparator, Schmitt trigger and mirror bank) covers 2085.6 um2. The figures come from the extracted layouts in the same CI run (CELL.area_um2 and CELL.wiring_fF from signoff's LVS and extraction). The comparator row runs the comparator alone, from the ramp crossing the reference to OUT at half the supply, loaded by the drawn Schmitt trigger. It is slower than the whole-oscillator delay bench because the block fixture's bias current is set below the bias block's at each corner. A planted fault (tests/faults/kt_cmp_pair_crossed.patch, which crosses the input pair's gates in the layout script) is caught by LVS, and another (tests/faults/kt_carray_bit3_short.patch, a lost unit in capacitor bit 3) by the trim step row.
+The core (comparator, Schmitt trigger and mirror bank) covers 2085.6 um2. The figures come from the extracted layouts in the same CI run (CELL.area_um2 and CELL.wiring_fF from signoff's LVS and extraction). The comparator row runs the comparator alone, from the ramp crossing the reference to OUT at half the supply, loaded by the drawn Schmitt trigger and the top level's wire loads on CMPOUT and CMP. It is slower than the whole-oscillator delay bench because the block fixture's bias current is set below the bias block's at each corner. A planted fault (tests/faults/kt_cmp_pair_crossed.patch, which crosses the input pair's gates in the layout script) is caught by LVS, and another (tests/faults/kt_carray_bit3_short.patch, a lost unit in capacitor bit 3) by the trim step row.
 
 | kt_cmp | kt_schmitt | kt_mirrors |
 |---|---|---|
@@ -122,9 +123,31 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## Simulation cost
 
-One full-oscillator period costs 27.9 s of CPU at tt with the first solver setting, against a budget of 10 s, so the budget is missed and listed in signoff/pending. It was 13.4 s before the latches and the ready counter raised the logic from 106 to 396 transistors, which is now more than the analog core. The figure was measured with ngspice's `rusage` on the deck of `signoff sim signoff/koho_tick.toml osc --corner tt`, which ran 190 us of transient (6.2 periods) in 173.6 s of analysis with a 20 ns step. A copy of that deck run over 120 us with `rusage all`, on a machine shared with other runs, spent 119.8 s of 136.6 s loading the matrix (device evaluation) with 2822 equations, and 55.3 s of 62.2 s with 1805 equations when the logic of commit 965f170 was put back, at nearly the same number of Newton iterations. The whole of CI therefore took 54 minutes on 8 cores (commit c407820, with the machine shared by a wake-up record run at lower priority; 316 minutes of CPU), against the 30 minutes that the project aims at.
+A full-oscillator period costs 10.1 s of CPU at tt, against a budget of 10 s. `make osc` on commit f43d1c0, on an otherwise idle machine, ran 137.4 us (4.5 periods) from the settled start in 45.3 s, of which 44.8 s of analysis (9.95 s per period), 40.8 s of that loading the matrix, with 1896 equations and 33522 Newton iterations. With its operating-point run that is 10.3 s per period, and inside the CI run of the same commit, beside four other simulations, the transient took 48.0 s (10.7 s per period). The same run took 75.2 s of analysis on commit c58960a, on the machine of that day, at the same iteration count. The figure therefore moves with the machine by more than half and meets 10 s only for the analysis alone on an idle machine, so the budget stays open in signoff/pending. doc/notes/logic-simulation-cost.md gives the cost of the logic.
 
-Every oscillator run starts from a supply ramp, with the operating point at 0 V, and runs with gear, chgtol 1e-16 and a 20 ns step. A run that stops with "timestep too small" is repeated once with a 10 ns step, and a second stop fails the bench. In the CI run above 3 of the 69 oscillator runs of the koho_tick benches were repeated (mismatch samples 8, 24 and 27). Each oscillator bench prints step_ns, the step that made its figures. The stops come from the simulator: the kit's PSP model has no iteration limiting, a Newton iterate at a phase swap can overflow, and ngspice starts every retry of a rejected step from that iterate. The note doc/notes/phase-swap-timestep.md has the analysis and the attempts. Each record stops at the CLK edge that ends its last measured period.
+The clean-clone CI run of commit f43d1c0 took 48.0 CPU-minutes (2866.2 s user and 16.0 s system) and 13 minutes 32 seconds on 8 cores, against 120 CPU-minutes and 20 minutes. The table gives the analysis time of each bench of the koho_tick configuration in that run. The planted-fault runs and the three drawn cells' configurations are not in it. The delay, mirror and trimdac benches are plain decks without `rusage`, so their time is not counted; each of them takes seconds.
+
+Generated by scripts/cost_table.py from the ngspice logs in build/signoff/koho_tick of the CI run of commit f43d1c0; analysis time from each run's rusage line, in CPU minutes.
+
+| bench | tt | ff_hot | ss_cold | total | runs | repeats | without rusage |
+|---|---|---|---|---|---|---|---|
+| bias | 0.66 | 0.69 | 0.66 | 2.01 | 9 | 0 | 0 |
+| deadtime | 0.56 | 0.46 | 0.52 | 1.54 | 9 | 0 | 0 |
+| delay | 0.00 | 0.00 | 0.00 | 0.00 | 3 | 0 | 3 |
+| entoggle | 0.79 | 0.84 | 0.83 | 2.46 | 6 | 0 | 0 |
+| jitter | 0.08 | 0.14 | 0.11 | 0.33 | 26 | 0 | 0 |
+| mc | 4.98 | - | - | 4.98 | 62 | 2 | 0 |
+| mirror | 0.00 | - | - | 0.00 | 30 | 0 | 30 |
+| model | 1.25 | 1.20 | 1.40 | 3.84 | 21 | 0 | 0 |
+| osc | 0.81 | 0.74 | 0.85 | 2.41 | 6 | 0 | 0 |
+| standby | 0.28 | 0.24 | 0.31 | 0.84 | 3 | 0 | 0 |
+| startup | 1.12 | 0.99 | 1.23 | 3.34 | 3 | 0 | 0 |
+| supply | 1.72 | 1.50 | 1.86 | 5.08 | 13 | 0 | 0 |
+| trim | 2.56 | 3.49 | 3.76 | 9.82 | 31 | 0 | 0 |
+| trimdac | 0.00 | 0.00 | 0.00 | 0.00 | 3 | 0 | 3 |
+| all | 14.82 | 10.29 | 11.54 | 36.65 | 225 | 2 | 36 |
+
+The steady-state runs start settled, with the bias and the mirror gate line at their operating point (doc/notes/settled-start.md), and the startup and standby benches start from a 0 V supply ramp. Every oscillator run uses gear, chgtol 1e-16 and a 20 ns step. A run that stops with "timestep too small" is repeated once with a 10 ns step, and a second stop fails the bench. In the CI run above, 2 of the 30 mismatch samples (24 and 27) were repeated, and no other run. Each oscillator bench prints step_ns, the step that made its figures. The stops come from the simulator: the kit's PSP model has no iteration limiting, a Newton iterate at a phase swap can overflow, and ngspice starts every retry of a rejected step from that iterate. The note doc/notes/phase-swap-timestep.md has the analysis and the attempts. Each record stops at the CLK edge that ends its last measured period.
 
 ## Use
 
@@ -134,7 +157,7 @@ Run the full oscillator at typical and print its frequency, duty cycle and suppl
 
     make osc
 
-It prints the simulated time at each CLK rise while it runs and took 84 s on the sources of commit c58960a.
+It prints the simulated time at each CLK rise while it runs and took 48 s on commit f43d1c0.
 
 Run the tests (the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/):
 

@@ -74,35 +74,35 @@ To trim, measure the CLK frequency at 27 °C and 1.2 V against a reference and c
 
 ## Electrical characteristics
 
-The figures below come from `signoff run signoff/koho_tick.toml` in the clean-clone CI run of commit c407820, from build/signoff/koho_tick/spec/values.csv and the benches' own logs. "Extracted core" means that the comparator, the Schmitt trigger and the mirror bank are simulated from their extracted layouts (capacitance only) and the bias, switches, arrays and logic from their schematics with estimated wire loads. The corners are tt (tt, 1.2 V, 27 °C, typical passives), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). Limits are the specification's. A row with one figure is taken at tt only.
+The figures below come from `signoff run signoff/koho_tick.toml` in the clean-clone CI run of commit f43d1c0, from build/signoff/koho_tick/spec/values.csv and the benches' own logs. The commits after it change documents and signoff/pending only. "Extracted core" means that the comparator, the Schmitt trigger and the mirror bank are simulated from their extracted layouts (capacitance only) and the bias, switches, arrays and logic from their schematics with estimated wire loads. The corners are tt (tt, 1.2 V, 27 °C, typical passives), ss_cold (ss, 1.08 V, 0 °C, wcs passives) and ff_hot (ff, 1.32 V, 70 °C, bcs passives). Limits are the specification's. A row with one figure is taken at tt only.
 
 | parameter | condition | limit | tt | ss_cold | ff_hot | unit | source |
 |---|---|---|---|---|---|---|---|
-| frequency, code 53 | corner conditions | 31.785 to 33.751 at tt, 22.938 to 42.598 at every corner | 32.757 | 26.816 | 40.749 | kHz | extracted core |
+| frequency, code 53 | corner conditions | 31.785 to 33.751 at tt, 22.938 to 42.598 at every corner | 32.771 | 26.827 | 40.755 | kHz | extracted core |
 | trimmed code | 27 °C, 1.2 V, corner process and passives | | 53 | 13 | 98 | | extracted core |
-| frequency at the trimmed code | 27 °C, 1.2 V | within ±0.5% of 32.768 | 32.757 | 32.764 | 32.733 | kHz | extracted core |
-| frequency change, 0 to 70 °C | trimmed code, 1.2 V, largest change from 27 °C | at most 1.5 (stretch 0.5) | 0.139 | 0.214 | 0.283 | % | extracted core |
-| supply sensitivity | code 53, 1.08 V to 1.32 V | at most 2 | 0.360 | 0.510 | 0.758 | %/V | extracted core |
-| comparator plus Schmitt trigger delay | worse edge, crossing levels 0.19 to 0.40 V | at most 300 | 174.5 | 228.2 | 132.3 | ns | comparator and Schmitt trigger extracted |
-| start-up from EN | CLK periods until every later period is within 1% of the final one | at most 20 | 2.16 | 2.32 | 1.11 | periods | extracted core |
+| frequency at the trimmed code | 27 °C, 1.2 V | within ±0.5% of 32.768 | 32.771 | 32.791 | 32.730 | kHz | extracted core |
+| frequency change, 0 to 70 °C | trimmed code, 1.2 V, largest change from 27 °C | at most 1.5 (stretch 0.5) | 0.163 | 0.227 | 0.276 | % | extracted core |
+| supply sensitivity | code 53, 1.08 V to 1.32 V | at most 2 | 0.192 | 0.221 | 0.672 | %/V | extracted core |
+| comparator plus Schmitt trigger delay | worse edge, crossing levels 0.19 to 0.40 V, with the top level's wire loads on CMPOUT and CMP | at most 300 | 197.8 | 256.4 | 153.0 | ns | comparator, Schmitt trigger and mirror bank extracted |
+| start-up from EN | CLK periods until every later period is within 1% of the final one | at most 20 | 1.66 | 2.31 | 1.11 | periods | extracted core |
 | bias start | EN or a supply ramp to 95% of the final bias current, worse case | at most 200 | 84.4 | 109.0 | 70.8 | µs | bias schematic, mirror bank extracted |
-| supply current, code 53, running | corner conditions | at most 450 at tt | 273.1 | 199.1 | 646.9 | nA | extracted core |
-| supply current, EN low | corner conditions, core stopped | | 8.76 | 0.76 | 228.4 | nA | extracted core |
+| supply current, code 53, running | corner conditions | at most 450 at tt | 269.3 | 196.2 | 547.3 | nA | extracted core |
+| supply current, EN low | corner conditions, core stopped | | 5.51 | 0.53 | 121.3 | nA | extracted core |
 | largest trim step | all 128 codes | at most 0.6 | 0.569 | 0.572 | 0.567 | % | schematic (arrays and switches) |
 | trim span above code 53 | code 0 | at least 30 | 31.09 | 31.13 | 30.85 | % | schematic (arrays and switches) |
 | trim span below code 53 | code 127 | at least 30 | 30.95 | 30.97 | 30.81 | % | schematic (arrays and switches) |
-| frequency sigma over mean | 30 mismatch samples, code 53 | at most 1.0 | 0.41 | | | % | extracted core |
+| frequency sigma over mean | 30 mismatch samples, code 53 | at most 1.0 | 0.38 | | | % | extracted core |
 | single-phase sigma over mean | same samples, printed beside it | | 8.9 | | | % | extracted core |
 | charging-to-resistor mirror ratio sigma over mean | 30 mismatch samples | | 0.22 | | | % | bias schematic, mirror bank extracted |
 | CLK pulses shorter than 0.9 of a phase | EN falls 10 ns into phase B, rises 20 µs later | 0 | 0 | 0 | 0 | | extracted core |
-| model period against transistors | code 53 | at most 0.5 | 0.125 | 0.080 | 0.157 | % | model and extracted core |
-| period jitter, estimate | code 53, from .noise | | 41.5 | 53.9 | 29.5 | ns rms | estimate, extracted core |
+| model period against transistors | code 53 | at most 0.5 | 0.174 | 0.128 | 0.179 | % | model and extracted core |
+| period jitter, estimate | code 53, from .noise | | 41.7 | 53.8 | 29.5 | ns rms | estimate, extracted core |
 
-The specification limits the current at typical only. The running current at ff_hot (646.9 nA at 70 °C and 1.32 V) is well above it, because with EN low at ff_hot the logic alone leaks 198 nA and kt_bias 26 nA (doc/notes/standby-logic-leakage.md), and the same cells leak while the core runs. The frequency across temperature and supply is under Curves.
+The specification limits the current at typical only. The running current at ff_hot (547.3 nA at 70 °C and 1.32 V) is above the typical limit. With EN low at ff_hot the core draws 121.3 nA, of which the logic leaks 89.6 nA (an operating point of the logic alone in its stopped state, doc/notes/standby-logic-leakage.md), and the same cells leak while the core runs. The frequency across temperature and supply is under Curves.
 
 ## Area
 
-The comparator, the Schmitt trigger and the mirror bank are drawn (layout/), and their areas come from signoff's LVS and extraction of each drawn cell in the clean-clone CI run of commit c407820. The other blocks are not drawn yet, so the area of the whole oscillator is not known.
+The comparator, the Schmitt trigger and the mirror bank are drawn (layout/), and their areas come from signoff's LVS and extraction of each drawn cell in the clean-clone CI run of commit f43d1c0. The other blocks are not drawn yet, so the area of the whole oscillator is not known.
 
 | cell | area (µm²) |
 |---|---|
@@ -117,13 +117,13 @@ The comparator, the Schmitt trigger and the mirror bank are drawn (layout/), and
 
 ## Jitter
 
-The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The `jitter` bench linearises the circuit at the comparator decision at code 53, refers the noise of every device to the ramp through its slope, and weights each source by how it enters one edge and one period (doc/notes/jitter-estimate.md). The comparator's own noise dominates at every corner. The figures come from the clean-clone CI run of commit c407820, with the extracted core.
+The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The `jitter` bench linearises the circuit at the comparator decision at code 53, refers the noise of every device to the ramp through its slope, and weights each source by how it enters one edge and one period (doc/notes/jitter-estimate.md). The comparator's own noise dominates at every corner. The figures come from the clean-clone CI run of commit f43d1c0, with the extracted core.
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| edge jitter | 31.6 | 41.4 | 22.7 | ns rms |
-| period jitter | 41.5 | 53.9 | 29.5 | ns rms |
-| period jitter over the period | 1376 | 1461 | 1220 | ppm rms |
+| edge jitter | 31.7 | 41.4 | 22.7 | ns rms |
+| period jitter | 41.7 | 53.8 | 29.5 | ns rms |
+| period jitter over the period | 1381 | 1459 | 1220 | ppm rms |
 
 The period jitter is white to first order, so it adds up as the square root of the number of periods. Over one second (32768 periods at tt) it gives about 7.5 µs rms, or 7.5 ppm, well below the temperature error below.
 
@@ -142,7 +142,7 @@ The period jitter is white to first order, so it adds up as the square root of t
 
 ![wake-up error](wake_error.png)
 
-Most of the error against 32.768 kHz is the model's own offset at 27 °C. The model runs 0.125% slow at tt and 0.254% slow at ff_hot at the trimmed code (the model bench at those codes), and the transistors at the trimmed code are within 0.11% of 32.768 kHz. A product trims the transistors, so you should read the drift column for the temperature error. The model's temperature coefficients are linear fits from two temperatures 20 °C apart at each corner. Against the transistor curves they differ by up to 0.22% at the ends of the range (ss_cold at 70 °C, doc/model_temperature.md from `make model-temperature`), so the drift of the ramp records carries an error of that order at its extremes. The day profile stays between 28 and 35 °C, inside the points at 14 and 42 °C, where the model and the transistors differ by at most 0.07%.
+Most of the error against 32.768 kHz is the model's own offset at 27 °C. The model runs 0.125% slow at tt and 0.254% slow at ff_hot at the trimmed code (the model bench at those codes), and the transistors at the trimmed code are within 0.12% of 32.768 kHz (the CI run of commit f43d1c0). A product trims the transistors, so you should read the drift column for the temperature error. The model's temperature coefficients are linear fits from two temperatures 20 °C apart at each corner. Against the transistor curves they differ by up to 0.22% at the ends of the range (ss_cold at 70 °C, doc/model_temperature.md from `make model-temperature`), so the drift of the ramp records carries an error of that order at its extremes. The day profile stays between 28 and 35 °C, inside the points at 14 and 42 °C, where the model and the transistors differ by at most 0.07%.
 
 ## Curves
 

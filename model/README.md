@@ -35,12 +35,10 @@ The default bgood_fall of 0.6 ns is the BGOOD fall delay of kt_bias on transisto
 
 `signoff sim signoff/koho_tick.toml model --corner CORNER` runs the block runs at the corner's temperature and 20 °C away from it, writes kt_osc.params into its run folder, runs the model in Icarus and runs the whole oscillator at the same trim code. `--at code=K` sets the code (default 53). The figure model.period_err_pct is held to the specification's 0.5%. The block runs use the same leaf cells as the oscillator but wire them themselves, so a wiring slip in cells/koho_tick.sp reaches only the transistor period (tests/faults/koho_tick_carray2_bits_crossed.patch). A slip inside a leaf cell that the block runs measure moves both periods alike. With the reset switches drawn ten times too wide, for example, both grow by about 2.4% at tt and the error stays at 0.09%.
 
-| corner | model period (us) | transistor period (us) | error (%) | wall time (s) |
+| corner | model period (us) | transistor period (us) | error (%) | ngspice analysis (CPU minutes) |
 |---|---|---|---|---|
-| tt | 30.566 | 30.528 | 0.125 | 416 |
-| ss_cold | 37.321 | 37.291 | 0.080 | 466 |
-| ff_hot | 24.579 | 24.541 | 0.157 | 380 |
+| tt | 30.568 | 30.515 | 0.174 | 1.25 |
+| ss_cold | 37.323 | 37.275 | 0.128 | 1.40 |
+| ff_hot | 24.581 | 24.537 | 0.179 | 1.20 |
 
-The model periods come from the model and the transistor periods from the whole oscillator with the comparator, the Schmitt trigger and the mirror bank extracted and the other blocks as schematics. Both come from `signoff sim signoff/koho_tick.toml model --corner CORNER`, made with the bench and model of commit bfbf191, two runs at a time on a shared 8-core machine. The oscillator run takes about two thirds of the wall time.
-
-With the kt_ctrl of commit 6510614, which holds C2 while BGOOD is low, the tt run of the same command gave a model period of 30.568 us against 30.587 us on transistors (0.064%) and took 246 s. The ss_cold and ff_hot runs have not been repeated with that logic.
+The model periods come from the model and the transistor periods from the whole oscillator with the comparator, the Schmitt trigger and the mirror bank extracted and the other blocks as schematics. Both come from the model bench in the clean-clone CI run of commit f43d1c0 (build/signoff/koho_tick/spec/model/CORNER/command.log), and the analysis time from scripts/cost_table.py on the same run. The oscillator run measures its fourth whole period from the settled start.
