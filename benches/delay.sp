@@ -116,8 +116,8 @@ foreach millivolts 190 250 320 400
   alterparam level = $&now
   reset
   let stop = 4u + now / 7e3 + 1.5u
-  * steps of at most 20 ns, a fifth of the fastest output edge; with 50 ns steps
-  * the run at fs and 27 C stopped on a too-small timestep at one falling decision
+  * steps of at most 20 ns: with 50 ns the run at fs and 27 C stopped on a
+  * too-small timestep at one falling decision (doc/notes/delay-bench-wire-loads.md)
   tran 20n $&stop 0 20n
 
   * time the rising case

@@ -123,7 +123,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## Simulation cost
 
-A full-oscillator period costs 10.1 s of CPU at tt, against a budget of 10 s. `make osc` on commit f43d1c0, on an otherwise idle machine, ran 137.4 us (4.5 periods) from the settled start in 45.3 s, of which 44.8 s of analysis (9.95 s per period), 40.8 s of that loading the matrix, with 1896 equations and 33522 Newton iterations. With its operating-point run that is 10.3 s per period, and inside the CI run of the same commit, beside four other simulations, the transient took 48.0 s (10.7 s per period). The same run took 75.2 s of analysis on commit c58960a, on the machine of that day, at the same iteration count. The figure therefore moves with the machine by more than half and meets 10 s only for the analysis alone on an idle machine, so the budget stays open in signoff/pending. doc/notes/logic-simulation-cost.md gives the cost of the logic.
+A full-oscillator period costs 10.1 s at tt in a single-thread ngspice run on an idle machine, against a budget of 10 s of CPU. `make osc` on commit f43d1c0, on an otherwise idle machine, ran 137.4 us (4.5 periods) from the settled start in 45.3 s elapsed, of which 44.8 s of analysis (9.95 s per period), 40.8 s of that loading the matrix, with 1896 equations and 33522 Newton iterations. With its operating-point run that is 10.3 s per period, and inside the CI run of the same commit, beside four other simulations, the transient took 48.0 s (10.7 s per period). The same run took 75.2 s of analysis on commit c58960a, on the machine of that day, at the same iteration count. The figure therefore moves with the machine by more than half and meets 10 s only for the analysis alone on an idle machine, so the budget stays open in signoff/pending. doc/notes/logic-simulation-cost.md gives the cost of the logic.
 
 The clean-clone CI run of commit f43d1c0 took 48.0 CPU-minutes (2866.2 s user and 16.0 s system) and 13 minutes 32 seconds on 8 cores, against 120 CPU-minutes and 20 minutes. The table gives the analysis time of each bench of the koho_tick configuration in that run. The planted-fault runs and the three drawn cells' configurations are not in it. The delay, mirror and trimdac benches are plain decks without `rusage`, so their time is not counted; each of them takes seconds.
 
